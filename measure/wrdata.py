@@ -87,10 +87,11 @@ def read(path, vectors=1, complex=False):
     elif ncol == 1 + vectors * width:
         scale_cols = [0]
     else:
-        raise MeasureError(
-            f"{path}: {ncol} columns; {vectors} {kind} vector(s) need "
-            f"{vectors * (1 + width)} (scale before each) or "
-            f"{1 + vectors * width} (wr_singlescale)")
+        need = (f"{1 + width}" if vectors == 1 else
+                f"{vectors * (1 + width)} (scale before each) or "
+                f"{1 + vectors * width} (wr_singlescale)")
+        raise MeasureError(f"{path}: {ncol} columns; {vectors} {kind} "
+                           f"vector(s) need {need}")
     scale = data[:, 0]
     for c in scale_cols[1:]:
         if not np.array_equal(data[:, c], scale):
@@ -114,6 +115,22 @@ def read(path, vectors=1, complex=False):
                                f"(real and imaginary columns differ in name)")
         names = [names[c] for c in value_cols[::width]]
     return Wrdata(scale, values, names)
+
+
+def read_signals(path, signals=1, pair=False, complex=False):
+    """Read SIGNALS signals from a wrdata file: (scale, [signal, ...]).
+
+    Each signal is one vector in the file, in order; with PAIR it is two
+    vectors, p then n, and the signal is their difference p - n (a
+    differential node pair written as ``wrdata FILE v(outp) v(outn)``).
+    Without PAIR a differential signal is written as one vector,
+    ``wrdata FILE v(outp,outn)`` or ``v(outp)-v(outn)``.
+    """
+    data = read(path, vectors=signals * (2 if pair else 1), complex=complex)
+    v = data.values
+    if pair:
+        v = [v[i] - v[i + 1] for i in range(0, len(v), 2)]
+    return data.scale, v
 
 
 def write(path, scale, values, single_scale=False, names=None, digits=8):
