@@ -54,12 +54,14 @@ XB2 d2 vcm tb tb sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=41 ps
 * ---- D2 and the CMFB-driven sink pair ----------------------------------------
 * D2 takes the two vcm-side halves, 12.8 uA. The sinks are 5.33 x D2:
 * nominal 68 uA = I_t + 6.4 uA of injection - 41 uA fixed. W/L 25 (IC
-* about 2.5) keeps V_DS(sat) near 0.13 V, so their output conductance stays
-* small at a 0.25 V output; 100 um2 each. Their gates (about 0.5 pF each)
-* set the slow path's pole at D2; the direct path carries the loop above it.
-XD2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=9.4 L=2 nf=1 ad=2.7 as=2.7 pd=19.4 ps=19.4
-XSC1 outp d2 vss vss sky130_fd_pr__nfet_01v8 W=50 L=2 nf=2 ad=7.3 as=14.5 pd=54 ps=108
-XSC2 outn d2 vss vss sky130_fd_pr__nfet_01v8 W=50 L=2 nf=2 ad=7.3 as=14.5 pd=54 ps=108
+* about 2.5) keeps V_DS(sat) near 0.13 V, and L = 4 keeps their output
+* conductance near 6 uS at a 0.25 V output (at L = 2 it was 25 uS, and the
+* cell's own loss took 2.4 dB off the filter's dc gain); 400 um2 each.
+* Their gates (about 2 pF each) set the slow path's pole at D2; the direct
+* path carries the common-mode loop above it.
+XD2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=18.8 L=4 nf=1 ad=5.5 as=5.5 pd=38 ps=38
+XSC1 outp d2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=4 nf=4 ad=14.5 as=21.8 pd=108 ps=152
+XSC2 outn d2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=4 nf=4 ad=14.5 as=21.8 pd=108 ps=152
 
 * estimated wire loads
 Cwd d2 vss 10f

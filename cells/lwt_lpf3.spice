@@ -44,23 +44,29 @@ Xg23  n2p  n2n  outp outn outp outn vcm it7 ib7 vdd vss lwt_gm
 Xgl   outn outp outp outn outp outn vcm it8 ib8 vdd vss lwt_gm
 
 * ---- node capacitors: MIM (2.03 fF/um2) with a series lead resistor ----------
-* The lead resistor's zero (1/(2 pi R C)) gives back part of the cells'
-* excess phase at full code (R5; docs/notes/core-loop-speed.md).
-* node 1: MIM 0.77 pF a side
-XC1P c1p vss sky130_fd_pr__cap_mim_m3_1 W=19 L=20
-XC1N c1n vss sky130_fd_pr__cap_mim_m3_1 W=19 L=20
-XR1P n1p c1p vss sky130_fd_pr__res_high_po W=1 L=1
-XR1N n1n c1n vss sky130_fd_pr__res_high_po W=1 L=1
-* node 2: MIM 3.0 pF a side
-XC2P c2p vss sky130_fd_pr__cap_mim_m3_1 W=38 L=39
-XC2N c2n vss sky130_fd_pr__cap_mim_m3_1 W=38 L=39
-XR2P n2p c2p vss sky130_fd_pr__res_high_po W=1 L=1
-XR2N n2n c2n vss sky130_fd_pr__res_high_po W=1 L=1
-* node 3: MIM 0.26 pF a side (the 1 pF PGA load is the rest of Cu)
-XC3P c3p vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11.6
-XC3N c3n vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11.6
-XR3P outp c3p vss sky130_fd_pr__res_high_po W=1 L=1
-XR3N outn c3n vss sky130_fd_pr__res_high_po W=1 L=1
+* Values from sizing/ladder.py (tt, the cell's measured two-port, target
+* fc 28 MHz): the cells' core loop leaves Gm(jw) about 40 deg late at
+* 30 MHz, so a terminating cell (Gs, GL) acts at its node as a negative
+* capacitance of about Gm tau, and the gyrator (G12/G21, G23/G32) as a
+* negative series resistance of the inductor. The capacitors of nodes 1
+* and 3 are therefore larger than Cu, node 2's smaller than 2 Cu, and the
+* lead resistors give back part of the lag (R5; docs/notes/core-loop-speed.md).
+* Predicted from the block runs: fc 30.7 MHz at full code, 0.28 MHz at code 0.
+* node 1: 5.30 pF a side, lead 1.14 kOhm
+XC1P c1p vss sky130_fd_pr__cap_mim_m3_1 W=51 L=51
+XC1N c1n vss sky130_fd_pr__cap_mim_m3_1 W=51 L=51
+XR1P n1p c1p vss sky130_fd_pr__res_high_po W=1 L=2.33
+XR1N n1n c1n vss sky130_fd_pr__res_high_po W=1 L=2.33
+* node 2: 1.52 pF a side, lead 3.31 kOhm
+XC2P c2p vss sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
+XC2N c2n vss sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
+XR2P n2p c2p vss sky130_fd_pr__res_high_po W=1 L=9.02
+XR2N n2n c2n vss sky130_fd_pr__res_high_po W=1 L=9.02
+* node 3: 6.66 pF a side (with the 1 pF PGA load), lead 0.92 kOhm
+XC3P c3p vss sky130_fd_pr__cap_mim_m3_1 W=57.3 L=57.3
+XC3N c3n vss sky130_fd_pr__cap_mim_m3_1 W=57.3 L=57.3
+XR3P outp c3p vss sky130_fd_pr__res_high_po W=1 L=1.66
+XR3N outn c3n vss sky130_fd_pr__res_high_po W=1 L=1.66
 
 * estimated wire loads: each ladder node runs past four cells
 Cw1p n1p vss 30f
