@@ -45,28 +45,29 @@ Xgl   outn outp outp outn outp outn vcm it8 ib8 vdd vss lwt_gm
 
 * ---- node capacitors: MIM (2.03 fF/um2) with a series lead resistor ----------
 * Values from sizing/ladder.py (tt, the cell's measured two-port, target
-* fc 28 MHz): the cells' core loop leaves Gm(jw) about 40 deg late at
-* 30 MHz, so a terminating cell (Gs, GL) acts at its node as a negative
-* capacitance of about Gm tau, and the gyrator (G12/G21, G23/G32) as a
-* negative series resistance of the inductor. The capacitors of nodes 1
-* and 3 are therefore larger than Cu, node 2's smaller than 2 Cu, and the
-* lead resistors give back part of the lag (R5; docs/notes/core-loop-speed.md).
-* Predicted from the block runs: fc 30.7 MHz at full code, 0.28 MHz at code 0.
-* node 1: 5.30 pF a side, lead 1.14 kOhm
-XC1P c1p vss sky130_fd_pr__cap_mim_m3_1 W=51 L=51
-XC1N c1n vss sky130_fd_pr__cap_mim_m3_1 W=51 L=51
-XR1P n1p c1p vss sky130_fd_pr__res_high_po W=1 L=2.33
-XR1N n1n c1n vss sky130_fd_pr__res_high_po W=1 L=2.33
-* node 2: 1.52 pF a side, lead 3.31 kOhm
-XC2P c2p vss sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
-XC2N c2n vss sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
-XR2P n2p c2p vss sky130_fd_pr__res_high_po W=1 L=9.02
-XR2N n2n c2n vss sky130_fd_pr__res_high_po W=1 L=9.02
-* node 3: 6.66 pF a side (with the 1 pF PGA load), lead 0.92 kOhm
-XC3P c3p vss sky130_fd_pr__cap_mim_m3_1 W=57.3 L=57.3
-XC3N c3n vss sky130_fd_pr__cap_mim_m3_1 W=57.3 L=57.3
-XR3P outp c3p vss sky130_fd_pr__res_high_po W=1 L=1.66
-XR3N outn c3n vss sky130_fd_pr__res_high_po W=1 L=1.66
+* fc 28 MHz, Butterworth shape to 1.5 fc). The cells' core loop leaves
+* Gm(jw) about 27 deg late at 20 MHz (benches/core_loop.sp), so a
+* terminating cell (Gs, GL) acts at its node as a negative capacitance of
+* about Gm tau, and the gyrator (G12/G21, G23/G32) gives the inductor a
+* negative series resistance: node 3 carries more than Cu, and the lead
+* resistors give back part of the lag (R5; docs/notes/core-loop-speed.md).
+* Predicted from the block runs: fc 28.0 MHz at full code, 0.22 MHz at
+* code 0, 18.7 and 17.5 dB at twice the cutoff.
+* node 1: 1.32 pF a side, lead 1.90 kOhm
+XC1P c1p vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
+XC1N c1n vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
+XR1P n1p c1p vss sky130_fd_pr__res_high_po W=1 L=4.67
+XR1N n1n c1n vss sky130_fd_pr__res_high_po W=1 L=4.67
+* node 2: 3.78 pF a side, lead 1.29 kOhm
+XC2P c2p vss sky130_fd_pr__cap_mim_m3_1 W=43.2 L=43.2
+XC2N c2n vss sky130_fd_pr__cap_mim_m3_1 W=43.2 L=43.2
+XR2P n2p c2p vss sky130_fd_pr__res_high_po W=1 L=2.82
+XR2N n2n c2n vss sky130_fd_pr__res_high_po W=1 L=2.82
+* node 3: 5.08 pF a side (besides the 1 pF PGA load), lead 0.87 kOhm
+XC3P c3p vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XC3N c3n vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XR3P outp c3p vss sky130_fd_pr__res_high_po W=1 L=1.5
+XR3N outn c3n vss sky130_fd_pr__res_high_po W=1 L=1.5
 
 * estimated wire loads: each ladder node runs past four cells
 Cw1p n1p vss 30f

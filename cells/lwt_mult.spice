@@ -75,13 +75,13 @@ Rvbp pd vbp 1
 * the common-mode margin matches the differential one
 * (docs/notes/core-loop-speed.md).
 XCS1 vss s1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* gate-node capacitors, MIM, about 1 pF each: in common mode the quad's
+* gate-node capacitors, MIM, about 1.4 pF each: in common mode the quad's
 * tail node s2 follows the gates and bootstraps M3/M4's gate capacitance,
 * so the core loop's common-mode crossover ran above its differential one
 * with less phase margin; a fixed capacitor on each gate brings the
 * common-mode crossover down (docs/notes/core-loop-speed.md).
-XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 * estimated wire loads: gate lines across the quad and the bias lines
 Cw1 g1 vss 30f
 Cw2 g2 vss 30f

@@ -15,7 +15,7 @@ Run: python3 sizing/ladder.py   (make sizing)
    load on node 3).
 3. Choose C1..C3 and the lead resistors so that the full-code response is
    closest to a third-order Butterworth at the target cutoff (least worst
-   dB error from 1 MHz to 3 fc). The cell's core loop gives Gm(jw) an
+   dB error from 1 MHz to 1.5 fc, with at least 18 dB at twice the target). The cell's core loop gives Gm(jw) an
    excess phase of about 30 deg at 30 MHz (docs/notes/core-loop-speed.md):
    with it, a terminating cell acts as a negative capacitance of about
    Gm tau at its node and the gyrator gets a negative series resistance,
@@ -166,30 +166,39 @@ def main():
     print(f"  Gm phase at {f[k30] / 1e6:.0f} MHz: {np.degrees(np.angle(gm[k30])):.1f} deg")
     print(f"cell, tt, code 0: Gm {abs(gm0[0]) * 1e6:.3f} uS (full/code0 = {abs(gm[0] / gm0[0]):.1f})")
 
-    band = (f > 1e6) & (f < 3 * args.fc)
+    band = (f > 1e6) & (f < 1.5 * args.fc)
     target = -10 * np.log10(1 + (f / args.fc) ** 6)
 
     def unpack(x):
         return np.exp(x[:3]) * 1e-12, np.exp(x[3:])
 
     def cost(x):
+        # Butterworth shape from 1 MHz to 1.5 fc (dB, worst point), and at
+        # least 18 dB (the row's 15 dB and a margin) at twice the target
         c, r = unpack(x)
-        if c[1] < 1.5e-12 or min(c) < 0.1e-12 or min(r) < 50 or max(r) > 8e3:
+        if min(c) < 0.1e-12 or min(r) < 50 or max(r) > 8e3:
             return 1e9
         g = 20 * np.log10(np.abs(response(f, gm, yo, yi, c, r)))
-        return np.max(np.abs(g - g[0] - target)[band])
+        g = g - g[0]
+        shape = np.max(np.abs(g - target)[band])
+        att = -np.interp(np.log(2 * args.fc), np.log(f), g)
+        return shape + max(0.0, 18.0 - att)
 
+    # starts: the ideal ladder's ratios, and the shape that excess phase
+    # calls for (nodes 1 and 3 larger, node 2 smaller, lead on node 2);
+    # then restarts around the best
     best = None
     rng = np.random.default_rng(1)
-    x0 = np.log([2.5, 3.0, 2.5, 300, 2000, 300])
-    for trial in range(4):
-        start = x0 if best is None else best[0] + rng.normal(0, 0.3, 6)
+    starts = [np.log([1.8, 3.5, 0.8, 300, 300, 300]),
+              np.log([5.0, 1.5, 6.5, 1000, 3000, 1000])]
+    for trial in range(6):
+        start = starts[trial] if trial < len(starts) else best[0] + rng.normal(0, 0.3, 6)
         x, v = nelder_mead(cost, start, 0.3, args.iters)
         if best is None or v < best[1]:
             best = (x, v)
     c, r = unpack(best[0])
     a, b = res_per_um()
-    print(f"\nladder for fc {args.fc / 1e6:.1f} MHz (worst error {best[1]:.2f} dB, 1 MHz to 3 fc):")
+    print(f"\nladder for fc {args.fc / 1e6:.1f} MHz (cost {best[1]:.2f} dB: worst error, 1 MHz to 1.5 fc):")
     for k in range(3):
         side = np.sqrt(c[k] / MIM_F_PER_UM2)
         length = max((r[k] - a) / b, 0.5)
