@@ -24,6 +24,7 @@
 *   amp_out_v      core amplifier output, the quad's gate level (R9)
 .param code=127
 .param mode=0 cm=0 hold=0
+.include cells/lwt_lpf3.spice
 .include cells/lwt_vicore.spice
 .include cells/lwt_mult.spice
 .include cells/lwt_cmfb.spice
@@ -103,10 +104,7 @@ Von outn on dc 0
 Ehold oh vss vcm vss 1
 Rhp op oh {1e12-hold*(1e12-1e-3)}
 Rhn on oh {1e12-hold*(1e12-1e-3)}
-XCLP clp vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
-XCLN cln vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
-XRLP op clp vss sky130_fd_pr__res_high_po W=1 L=4.67
-XRLN on cln vss sky130_fd_pr__res_high_po W=1 L=4.67
+Xload op on vss lwt_node1
 
 .control
 op

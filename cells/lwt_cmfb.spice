@@ -17,7 +17,7 @@
 * take 1.6 I_t < 2 I_t, and the CMFB-driven share falls to zero at low CM).
 *
 * CMFB: two pfet pairs, cmsp against vcm and cmsn against vcm, tails
-* tracking I_t (12.8 uA = I_t/8 each). Each pair's sense device is split in
+* tracking I_t (32 uA = I_t/3.2 each). Each pair's sense device is split in
 * two equal fingers with drains on outp and outn, so its current goes to
 * both outputs alike (a direct, fast common-mode path with no differential
 * term); each pair's vcm-side device feeds the nfet diode D2, whose mirror is
@@ -38,30 +38,34 @@ XSF1 outp vbn vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ad=7.3 as=14.5 pd=54
 XSF2 outn vbn vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ad=7.3 as=14.5 pd=54 ps=108
 
 * ---- CMFB pairs ------------------------------------------------------------
-* tails: 1/16 of the 2 I_t tail, 12.8 uA each
-XTA ta vbp vdd vdd sky130_fd_pr__pfet_01v8 W=31.25 L=0.5 nf=1 ad=9.1 as=9.1 pd=63 ps=63
-XTB tb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=31.25 L=0.5 nf=1 ad=9.1 as=9.1 pd=63 ps=63
-* pair A: cmsp against vcm. W/L 80 at 6.4 uA: IC about 0.5 (weak inversion,
+* tails: 2.5/16 of the 2 I_t tail, 32 uA each. The direct path's strength
+* is the pairs' gm (so their current), the slow path's is fixed by the
+* sinks' current (I_sink/I_D2 x gm); at 12.8 uA the slow path was 10x the
+* direct one, and the node-1 loop had 34 deg of margin at code 0; at 32 uA
+* it has about 50 deg (benches/cm_loop.sp; docs/notes/cm-loop.md).
+XTA ta vbp vdd vdd sky130_fd_pr__pfet_01v8 W=78.1 L=0.5 nf=2 ad=11.3 as=22.7 pd=84 ps=168
+XTB tb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=78.1 L=0.5 nf=2 ad=11.3 as=22.7 pd=84 ps=168
+* pair A: cmsp against vcm. W/L 200 at 16 uA: IC about 0.5 (weak inversion,
 * gates at 0.25 V, sources near 1.25 V). Sense device as two fingers.
-XA1P outp cmsp ta ta sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XA1N outn cmsp ta ta sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XA2 d2 vcm ta ta sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=41 ps=82
+XA1P outp cmsp ta ta sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=101 ps=101
+XA1N outn cmsp ta ta sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=101 ps=101
+XA2 d2 vcm ta ta sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=2 ad=14.5 as=29 pd=103 ps=206
 * pair B: cmsn against vcm
-XB1P outp cmsn tb tb sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XB1N outn cmsn tb tb sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XB2 d2 vcm tb tb sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=41 ps=82
+XB1P outp cmsn tb tb sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=101 ps=101
+XB1N outn cmsn tb tb sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=101 ps=101
+XB2 d2 vcm tb tb sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=2 ad=14.5 as=29 pd=103 ps=206
 
 * ---- D2 and the CMFB-driven sink pair ----------------------------------------
-* D2 takes the two vcm-side halves, 12.8 uA. The sinks are 5.33 x D2:
-* nominal 68 uA = I_t + 6.4 uA of injection - 41 uA fixed. W/L 25 (IC
-* about 2.5) keeps V_DS(sat) near 0.13 V, and L = 4 keeps their output
-* conductance near 6 uS at a 0.25 V output (at L = 2 it was 25 uS, and the
-* cell's own loss took 2.4 dB off the filter's dc gain); 400 um2 each.
-* Their gates (about 2 pF each) set the slow path's pole at D2; the direct
-* path carries the common-mode loop above it.
-XD2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=18.8 L=4 nf=1 ad=5.5 as=5.5 pd=38 ps=38
-XSC1 outp d2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=4 nf=4 ad=14.5 as=21.8 pd=108 ps=152
-XSC2 outn d2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=4 nf=4 ad=14.5 as=21.8 pd=108 ps=152
+* D2 takes the two vcm-side halves, 32 uA. The sinks are 2.43 x D2:
+* nominal 78 uA = I_t + 16 uA of injection - 41 uA fixed (the loop trims
+* it to what the quad's tail gives). W/L 25 (IC about 3) keeps V_DS(sat)
+* near 0.14 V; 100 um2 each. L = 2 keeps their gates (about 0.55 pF each)
+* small, so the slow path's pole at D2 stays high; the cost is their
+* output conductance, about 25 uS at a 0.25 V output, most of the cell's
+* loss (at L = 4 the node-1 loop's margin at code 0 fell below 45 deg).
+XD2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=20.6 L=2 nf=1 ad=6 as=6 pd=42 ps=42
+XSC1 outp d2 vss vss sky130_fd_pr__nfet_01v8 W=50 L=2 nf=2 ad=7.3 as=14.5 pd=54 ps=108
+XSC2 outn d2 vss vss sky130_fd_pr__nfet_01v8 W=50 L=2 nf=2 ad=7.3 as=14.5 pd=54 ps=108
 
 * estimated wire loads
 Cwd d2 vss 10f

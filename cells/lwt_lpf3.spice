@@ -43,31 +43,10 @@ Xg32  outn outp n2p  n2n  n2p  n2n  vcm it6 ib6 vdd vss lwt_gm
 Xg23  n2p  n2n  outp outn outp outn vcm it7 ib7 vdd vss lwt_gm
 Xgl   outn outp outp outn outp outn vcm it8 ib8 vdd vss lwt_gm
 
-* ---- node capacitors: MIM (2.03 fF/um2) with a series lead resistor ----------
-* Values from sizing/ladder.py (tt, the cell's measured two-port, target
-* fc 28 MHz, Butterworth shape to 1.5 fc). The cells' core loop leaves
-* Gm(jw) about 27 deg late at 20 MHz (benches/core_loop.sp), so a
-* terminating cell (Gs, GL) acts at its node as a negative capacitance of
-* about Gm tau, and the gyrator (G12/G21, G23/G32) gives the inductor a
-* negative series resistance: node 3 carries more than Cu, and the lead
-* resistors give back part of the lag (R5; docs/notes/core-loop-speed.md).
-* Predicted from the block runs: fc 28.0 MHz at full code, 0.22 MHz at
-* code 0, 18.7 and 17.5 dB at twice the cutoff.
-* node 1: 1.32 pF a side, lead 1.90 kOhm
-XC1P c1p vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
-XC1N c1n vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
-XR1P n1p c1p vss sky130_fd_pr__res_high_po W=1 L=4.67
-XR1N n1n c1n vss sky130_fd_pr__res_high_po W=1 L=4.67
-* node 2: 3.78 pF a side, lead 1.29 kOhm
-XC2P c2p vss sky130_fd_pr__cap_mim_m3_1 W=43.2 L=43.2
-XC2N c2n vss sky130_fd_pr__cap_mim_m3_1 W=43.2 L=43.2
-XR2P n2p c2p vss sky130_fd_pr__res_high_po W=1 L=2.82
-XR2N n2n c2n vss sky130_fd_pr__res_high_po W=1 L=2.82
-* node 3: 5.08 pF a side (besides the 1 pF PGA load), lead 0.87 kOhm
-XC3P c3p vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XC3N c3n vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XR3P outp c3p vss sky130_fd_pr__res_high_po W=1 L=1.5
-XR3N outn c3n vss sky130_fd_pr__res_high_po W=1 L=1.5
+* ---- node capacitors (subcircuits below) ------------------------------------
+Xc1 n1p n1n vss lwt_node1
+Xc2 n2p n2n vss lwt_node2
+Xc3 outp outn vss lwt_node3
 
 * estimated wire loads: each ladder node runs past four cells
 Cw1p n1p vss 30f
@@ -77,3 +56,39 @@ Cw2n n2n vss 30f
 Cw3p outp vss 30f
 Cw3n outn vss 30f
 .ends lwt_lpf3
+
+* ---- node capacitors: MIM (2.03 fF/um2) with a series lead resistor --------
+* One subcircuit a node, so that benches/cm_loop.sp and core_loop.sp load
+* a cell with the very same parts. Values from sizing/ladder.py (tt, the
+* cell's measured two-port, target fc 28 MHz, Butterworth shape to
+* 1.5 fc). The cells' core loop leaves Gm(jw) about 27 deg late at 20 MHz
+* (benches/core_loop.sp), so a terminating cell (Gs, GL) acts at its node
+* as a negative capacitance of about Gm tau, and the gyrator (G12/G21,
+* G23/G32) gives the inductor a negative series resistance; the values are
+* therefore not Cu, 2 Cu, Cu, and the lead resistors give back part of
+* the lag (R5; docs/notes/core-loop-speed.md). Predicted from the block
+* runs: fc 27.9 MHz at full code and 0.23 MHz at code 0, 19.2 and 20.4 dB
+* at twice the cutoff.
+.subckt lwt_node1 p n vss
+* 3.60 pF a side, lead 0.48 kOhm
+XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=42.1 L=42.1
+XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=42.1 L=42.1
+XRP p cp vss sky130_fd_pr__res_high_po W=1 L=0.5
+XRN n cn vss sky130_fd_pr__res_high_po W=1 L=0.5
+.ends lwt_node1
+
+.subckt lwt_node2 p n vss
+* 4.44 pF a side, lead 1.59 kOhm
+XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=46.7 L=46.7
+XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=46.7 L=46.7
+XRP p cp vss sky130_fd_pr__res_high_po W=1 L=3.72
+XRN n cn vss sky130_fd_pr__res_high_po W=1 L=3.72
+.ends lwt_node2
+
+.subckt lwt_node3 p n vss
+* 2.33 pF a side besides the 1 pF PGA load, lead 1.57 kOhm
+XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8
+XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8
+XRP p cp vss sky130_fd_pr__res_high_po W=1 L=3.65
+XRN n cn vss sky130_fd_pr__res_high_po W=1 L=3.65
+.ends lwt_node3
