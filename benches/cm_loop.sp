@@ -16,9 +16,6 @@
 .param code=127
 .include cells/lwt_lpf3.spice
 .include cells/lwt_gm.spice
-.include cells/lwt_vicore.spice
-.include cells/lwt_mult.spice
-.include cells/lwt_cmfb.spice
 .include cells/lwt_bias.spice
 .include cells/lwt_dac7.spice
 

@@ -25,9 +25,6 @@
 .param code=127
 .param mode=0 cm=0 hold=0
 .include cells/lwt_lpf3.spice
-.include cells/lwt_vicore.spice
-.include cells/lwt_mult.spice
-.include cells/lwt_cmfb.spice
 .include cells/lwt_bias.spice
 .include cells/lwt_dac7.spice
 
