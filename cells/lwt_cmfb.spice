@@ -58,14 +58,17 @@ XB2 d2 vcm tb tb sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=2 ad=14.5 as=29 pd=103 p
 * ---- D2 and the CMFB-driven sink pair ----------------------------------------
 * D2 takes the two vcm-side halves, 32 uA. The sinks are 2.43 x D2:
 * nominal 78 uA = I_t + 16 uA of injection - 41 uA fixed (the loop trims
-* it to what the quad's tail gives). W/L 25 (IC about 3) keeps V_DS(sat)
-* near 0.14 V; 100 um2 each. L = 2 keeps their gates (about 0.55 pF each)
-* small, so the slow path's pole at D2 stays high; the cost is their
-* output conductance, about 25 uS at a 0.25 V output, most of the cell's
-* loss (at L = 4 the node-1 loop's margin at code 0 fell below 45 deg).
-XD2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=20.6 L=2 nf=1 ad=6 as=6 pd=42 ps=42
-XSC1 outp d2 vss vss sky130_fd_pr__nfet_01v8 W=50 L=2 nf=2 ad=7.3 as=14.5 pd=54 ps=108
-XSC2 outn d2 vss vss sky130_fd_pr__nfet_01v8 W=50 L=2 nf=2 ad=7.3 as=14.5 pd=54 ps=108
+* it to what the quad's tail gives). W/L 50 (IC about 1.5) keeps V_DS(sat)
+* near 0.11 V, so at the lowest output swing (0.15 V, two 8-9 MHz tones of
+* 100 mV peak) they stay out of triode: at W/L 25 they did not, and IM3
+* read -34.8 dBc against -38.9 dBc at W/L 50 (benches/im3.sp, tt). L = 2
+* keeps their gates (about 1.1 pF each) small, so the slow path's pole at
+* D2 stays high; the cost is their output conductance, about 25 uS at a
+* 0.25 V output, most of the cell's loss (at L = 4 the node-1 loop's margin
+* at code 0 fell below 45 deg); 200 um2 each.
+XD2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=41.2 L=2 nf=2 ad=6 as=12 pd=45 ps=90
+XSC1 outp d2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=2 nf=4 ad=14.5 as=21.8 pd=108 ps=152
+XSC2 outn d2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=2 nf=4 ad=14.5 as=21.8 pd=108 ps=152
 
 * estimated wire loads
 Cwd d2 vss 10f
