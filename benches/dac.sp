@@ -1,10 +1,20 @@
 * dac: lwt_bias + lwt_dac7, tune and bias currents into Gm-cell loads at .param code
 *
 * vdd from {vdd}; iref 10 uA pushed into lwt_bias from the vdd rail; the code
-* pins driven from sources through 1 kOhm; each itune output loaded by the
-* Gm cell's itune diode (lwt_mult: nfet_01v8 W=33 L=8.5) and each ibias
-* output by its ibias diode (lwt_vicore: nfet_01v8 W=4.6 L=2), each through
-* a 0 V ammeter. Figures:
+* pins driven from sources through 1 kOhm. Each itune output drives a model
+* of one lwt_gm's itune line (lwt_mult, lwt_cmfb): the nfet diode W=15.7 L=4,
+* on its gate the two fixed sinks W=50 L=4 (nf=2), one more W=15.7 L=4 gate
+* and the nfet leg W=15.7 L=4 into its pfet diode W=31.25 L=0.5. Each ibias
+* output drives a model of one lwt_vicore's bias line: the nfet diode W=4.6
+* L=2, four copies W=4.6 L=2 (one of them the leg) and the two amplifiers'
+* fold sinks, 4 x W=55 L=2 (nf=2). Every pin current goes through a 0 V
+* ammeter into its load; the sinks' drains and the legs sit on bench
+* sources of their own (vod, vld), so idd_bias_ua is the blocks' current.
+*
+* All sources carry a dc value (the operating point) and a ramp from 0 V in
+* 1 us (the transient, from all nodes at 0 V: uic), iref on from t = 0.
+*
+* Figures, operating point:
 *   itune_ua          cell 1's itune current at the code
 *   itune_err_pct     its error against (code+1) x 0.1 uA
 *   itune_spread_pct  (max - min)/mean over the eight cells
@@ -13,6 +23,22 @@
 *   idac_ua, idac_v   the DAC current and its pin level
 *   idd_bias_ua       all current from vdd: iref, the blocks and their outputs
 *   itune_pin_v       cell 1's itune pin level
+* Start-up (transient, 4 us; times from vdd reaching 90%, until the last
+* excursion beyond 1% of the operating-point value; 1000 means never within
+* 1% by the end of the run):
+*   settle_bias_us    all 16 pin currents (itune1..8, ibias1..8, through the
+*                     ammeters into the loads)
+*   settle_src_us     all 16 output devices' currents (the drain currents of
+*                     the output cascodes inside lwt_bias: what the blocks
+*                     deliver, without the pin wire's charging current)
+*   settle_cell_us    all 16 load legs (what each cell's copies carry)
+* At code 0 (0.1 uA a pin) the ammeters' transient currents carry charge
+* currents of about 1% that change with the time step and tolerances (the
+* DAC's 0.400 uA read 0.393 or 0.421 uA at 4 us for two settings, with every
+* node voltage at its operating point), and the pins' own wire capacitance
+* carries the cells' slow line charging; settle_src_us reads the devices'
+* own (static) currents and is free of both.
+* Compliance and code sweep:
 *   itune_0v3_pct, itune_1v0_pct  cell 1's current with its pin moved to
 *                     0.3 V and 1.0 V, against its own diode level
 *   idac_ua_c0 ... idac_ua_c127, dnl_63_64_lsb: a short code sweep
@@ -29,20 +55,23 @@
 .param b5={floor(code/32)-2*floor(code/64)}
 .param b6={floor(code/64)-2*floor(code/128)}
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* the loads' own supplies: the legs' pfet diodes (vld) and the sinks' drains (vod)
+Vld vld 0 dc {vdd} pwl(0 0 1u {vdd})
+Vod vod 0 dc 0.6 pwl(0 0 1u 0.6)
 * the code as a node, for the figures
 Vcode ncode 0 {code}
 Rcode ncode 0 1meg
 Vss vss 0 0
 Iref vdd iref 10u
 
-Vt0 s0 0 {vdd*b0}
-Vt1 s1 0 {vdd*b1}
-Vt2 s2 0 {vdd*b2}
-Vt3 s3 0 {vdd*b3}
-Vt4 s4 0 {vdd*b4}
-Vt5 s5 0 {vdd*b5}
-Vt6 s6 0 {vdd*b6}
+Vt0 s0 0 dc {vdd*b0} pwl(0 0 1u {vdd*b0})
+Vt1 s1 0 dc {vdd*b1} pwl(0 0 1u {vdd*b1})
+Vt2 s2 0 dc {vdd*b2} pwl(0 0 1u {vdd*b2})
+Vt3 s3 0 dc {vdd*b3} pwl(0 0 1u {vdd*b3})
+Vt4 s4 0 dc {vdd*b4} pwl(0 0 1u {vdd*b4})
+Vt5 s5 0 dc {vdd*b5} pwl(0 0 1u {vdd*b5})
+Vt6 s6 0 dc {vdd*b6} pwl(0 0 1u {vdd*b6})
 Rt0 s0 tune0 1k
 Rt1 s1 tune1 1k
 Rt2 s2 tune2 1k
@@ -57,35 +86,68 @@ Vmd idac idacd 0
 XBIAS iref iunit idac vcm it1 it2 it3 it4 it5 it6 it7 it8
 + ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss lwt_bias
 
-* Gm-cell loads, each through an ammeter
-.subckt load_t in vss
+* one lwt_gm's itune line: diode, gates of the fixed sinks and of one more
+* copy, and the leg into its pfet diode (leg current through Vl)
+.subckt load_t in vod vld vss
 Vm in d 0
-XD d d vss vss sky130_fd_pr__nfet_01v8 W=33 L=8.5 ad=9.6 as=9.6 pd=66.6 ps=66.6
+XD d d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
+XS1 vod d vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ad=7.3 as=14.5 pd=54 ps=108
+XS2 vod d vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ad=7.3 as=14.5 pd=54 ps=108
+XC1 vod d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
+XL pl d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
+Vl pd pl 0
+XP pd pd vld vld sky130_fd_pr__pfet_01v8 W=31.25 L=0.5 ad=9.1 as=9.1 pd=63 ps=63
+Cw d vss 20f
 .ends load_t
-.subckt load_b in vss
+* one lwt_vicore's ibias line: diode, four copies (the leg through Vl) and
+* the two amplifiers' fold sinks
+.subckt load_b in vod vss
 Vm in d 0
 XD d d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XL pl d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+Vl vod pl 0
+XC1 vod d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XC2 vod d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XC3 vod d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XF1 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
+XF2 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
+XF3 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
+XF4 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
+Cw d vss 20f
 .ends load_b
 * cell 1's load through a level shift (0 V except in the compliance sweep)
 Vsh it1 it1s 0
-XLT1 it1s vss load_t
-XLT2 it2 vss load_t
-XLT3 it3 vss load_t
-XLT4 it4 vss load_t
-XLT5 it5 vss load_t
-XLT6 it6 vss load_t
-XLT7 it7 vss load_t
-XLT8 it8 vss load_t
-XLB1 ib1 vss load_b
-XLB2 ib2 vss load_b
-XLB3 ib3 vss load_b
-XLB4 ib4 vss load_b
-XLB5 ib5 vss load_b
-XLB6 ib6 vss load_b
-XLB7 ib7 vss load_b
-XLB8 ib8 vss load_b
+XLT1 it1s vod vld vss load_t
+XLT2 it2 vod vld vss load_t
+XLT3 it3 vod vld vss load_t
+XLT4 it4 vod vld vss load_t
+XLT5 it5 vod vld vss load_t
+XLT6 it6 vod vld vss load_t
+XLT7 it7 vod vld vss load_t
+XLT8 it8 vod vld vss load_t
+XLB1 ib1 vod vss load_b
+XLB2 ib2 vod vss load_b
+XLB3 ib3 vod vss load_b
+XLB4 ib4 vod vss load_b
+XLB5 ib5 vod vss load_b
+XLB6 ib6 vod vss load_b
+XLB7 ib7 vod vss load_b
+XLB8 ib8 vod vss load_b
 
 .control
+save v(vdd) v(ncode) v(it1) v(vcm) v(idac) v(iunit) i(vdd) i(vmd)
+save i(v.xlt1.vm) i(v.xlt2.vm) i(v.xlt3.vm) i(v.xlt4.vm) i(v.xlt5.vm) i(v.xlt6.vm) i(v.xlt7.vm) i(v.xlt8.vm)
+save i(v.xlb1.vm) i(v.xlb2.vm) i(v.xlb3.vm) i(v.xlb4.vm) i(v.xlb5.vm) i(v.xlb6.vm) i(v.xlb7.vm) i(v.xlb8.vm)
+save i(v.xlt1.vl) i(v.xlt2.vl) i(v.xlt3.vl) i(v.xlt4.vl) i(v.xlt5.vl) i(v.xlt6.vl) i(v.xlt7.vl) i(v.xlt8.vl)
+save i(v.xlb1.vl) i(v.xlb2.vl) i(v.xlb3.vl) i(v.xlb4.vl) i(v.xlb5.vl) i(v.xlb6.vl) i(v.xlb7.vl) i(v.xlb8.vl)
+save @m.xbias.xmtc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmtc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc4.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmtc5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc6.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmtc7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc8.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmpbc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmpbc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc4.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmpbc5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc6.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmpbc7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc8.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let it = vector(8)
 let it[0] = i(v.xlt1.vm)
@@ -117,7 +179,70 @@ let idac_v = v(idac)
 let idd_bias_ua = -i(vdd)*1e6
 print itune_ua itune_err_pct itune_spread_pct itune_pin_v ibias_ua ibias_spread_pct vcm_v idac_ua idac_v idd_bias_ua
 
-* compliance: cell 1's itune pin moved from 0.3 V to 1.0 V by the level
+* ---- start-up: operating-point values first (vectors of the op plot,
+* read from the transient's plot by name), then the transient from 0 V
+set opplot = $curplot
+let vdd90 = 0.9*v(vdd)
+let fpin = vector(16)
+let fsrc = vector(16)
+let fcell = vector(16)
+foreach k 1 2 3 4 5 6 7 8
+  let j = $k - 1
+  let fpin[j] = i(v.xlt{$k}.vm)
+  let fpin[j+8] = i(v.xlb{$k}.vm)
+  let fsrc[j] = @m.xbias.xmtc{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
+  let fsrc[j+8] = @m.xbias.xmpbc{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
+  let fcell[j] = i(v.xlt{$k}.vl)
+  let fcell[j+8] = i(v.xlb{$k}.vl)
+end
+
+tran 2n 4u 0 5n uic
+let fpin = {$opplot}.fpin
+let fsrc = {$opplot}.fsrc
+let fcell = {$opplot}.fcell
+let vdd90 = {$opplot}.vdd90
+meas tran t90 when v(vdd)=vdd90 rise=1
+let n = length(time)
+let ix = vector(n)
+* per signal: the last sample beyond 1% of its operating-point value; the
+* settling time is the next sample's time from t90, or 1 ms (printed 1000)
+* if the signal is still beyond 1% at the end of the run
+let st_pin = vector(16)
+let st_src = vector(16)
+let st_cell = vector(16)
+foreach k 1 2 3 4 5 6 7 8
+  let j = $k - 1
+  let bad = abs(i(v.xlt{$k}.vm)/fpin[j] - 1) gt 0.01
+  let lb = vecmax(bad*ix)
+  let lc = lb lt n-1 ? lb+1 : n-1
+  let st_pin[j] = lb lt n-1 ? time[lc] - t90 : 1e-3
+  let bad = abs(i(v.xlb{$k}.vm)/fpin[j+8] - 1) gt 0.01
+  let lb = vecmax(bad*ix)
+  let lc = lb lt n-1 ? lb+1 : n-1
+  let st_pin[j+8] = lb lt n-1 ? time[lc] - t90 : 1e-3
+  let bad = abs(@m.xbias.xmtc{$k}.msky130_fd_pr__pfet_01v8_lvt[id]/fsrc[j] - 1) gt 0.01
+  let lb = vecmax(bad*ix)
+  let lc = lb lt n-1 ? lb+1 : n-1
+  let st_src[j] = lb lt n-1 ? time[lc] - t90 : 1e-3
+  let bad = abs(@m.xbias.xmpbc{$k}.msky130_fd_pr__pfet_01v8_lvt[id]/fsrc[j+8] - 1) gt 0.01
+  let lb = vecmax(bad*ix)
+  let lc = lb lt n-1 ? lb+1 : n-1
+  let st_src[j+8] = lb lt n-1 ? time[lc] - t90 : 1e-3
+  let bad = abs(i(v.xlt{$k}.vl)/fcell[j] - 1) gt 0.01
+  let lb = vecmax(bad*ix)
+  let lc = lb lt n-1 ? lb+1 : n-1
+  let st_cell[j] = lb lt n-1 ? time[lc] - t90 : 1e-3
+  let bad = abs(i(v.xlb{$k}.vl)/fcell[j+8] - 1) gt 0.01
+  let lb = vecmax(bad*ix)
+  let lc = lb lt n-1 ? lb+1 : n-1
+  let st_cell[j+8] = lb lt n-1 ? time[lc] - t90 : 1e-3
+end
+let settle_bias_us = vecmax(st_pin)*1e6
+let settle_src_us = vecmax(st_src)*1e6
+let settle_cell_us = vecmax(st_cell)*1e6
+print settle_bias_us settle_src_us settle_cell_us
+
+* ---- compliance: cell 1's itune pin moved from 0.3 V to 1.0 V by the level
 * shift in its load; its current against that at the diode's own level
 dc vsh -0.8 0.8 0.01
 meas dc it1_0 find i(v.xlt1.vm) at=0
