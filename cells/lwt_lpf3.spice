@@ -67,28 +67,28 @@ Cw3n outn vss 30f
 * G23/G32) gives the inductor a negative series resistance; the values are
 * therefore not Cu, 2 Cu, Cu, and the lead resistors give back part of
 * the lag (R5; docs/notes/core-loop-speed.md). Predicted from the block
-* runs: fc 27.9 MHz at full code and 0.23 MHz at code 0, 19.2 and 20.4 dB
+* runs: fc 28.0 MHz at full code and 0.23 MHz at code 0, 18.8 and 19.8 dB
 * at twice the cutoff.
 .subckt lwt_node1 p n vss
-* 3.60 pF a side, lead 0.48 kOhm
-XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=42.1 L=42.1
-XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=42.1 L=42.1
-XRP p cp vss sky130_fd_pr__res_high_po W=1 L=0.5
-XRN n cn vss sky130_fd_pr__res_high_po W=1 L=0.5
+* 2.11 pF a side, lead 1.19 kOhm
+XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=32.2 L=32.2
+XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=32.2 L=32.2
+XRP p cp vss sky130_fd_pr__res_high_po W=1 L=2.48
+XRN n cn vss sky130_fd_pr__res_high_po W=1 L=2.48
 .ends lwt_node1
 
 .subckt lwt_node2 p n vss
-* 4.44 pF a side, lead 1.59 kOhm
-XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=46.7 L=46.7
-XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=46.7 L=46.7
-XRP p cp vss sky130_fd_pr__res_high_po W=1 L=3.72
-XRN n cn vss sky130_fd_pr__res_high_po W=1 L=3.72
+* 3.99 pF a side, lead 1.64 kOhm
+XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
+XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
+XRP p cp vss sky130_fd_pr__res_high_po W=1 L=3.88
+XRN n cn vss sky130_fd_pr__res_high_po W=1 L=3.88
 .ends lwt_node2
 
 .subckt lwt_node3 p n vss
-* 2.33 pF a side besides the 1 pF PGA load, lead 1.57 kOhm
-XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8
-XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8
-XRP p cp vss sky130_fd_pr__res_high_po W=1 L=3.65
-XRN n cn vss sky130_fd_pr__res_high_po W=1 L=3.65
+* 3.98 pF a side besides the 1 pF PGA load, lead 0.94 kOhm
+XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
+XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
+XRP p cp vss sky130_fd_pr__res_high_po W=1 L=1.71
+XRN n cn vss sky130_fd_pr__res_high_po W=1 L=1.71
 .ends lwt_node3
