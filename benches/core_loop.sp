@@ -25,6 +25,11 @@
 .param code=127
 .param mode=0 cm=0 hold=0
 .include cells/lwt_lpf3.spice
+* the cell under test is built from lwt_gm's three block files, which
+* signoff does not supply unless lwt_gm itself is instantiated
+.include cells/lwt_vicore.spice
+.include cells/lwt_mult.spice
+.include cells/lwt_cmfb.spice
 .include cells/lwt_bias.spice
 .include cells/lwt_dac7.spice
 
