@@ -90,8 +90,8 @@ Vin ins vcm dc 0 ac {-0.5*hold}
 Rip ips inp 500
 Rin ins inn 500
 Xcore inp inn x1 x2 ga1 ga2 ib1 vdd vss lwt_vicore
-Xmult g1 g2 x1 x2 outp outn it1 vbn vbp vdd vss lwt_mult
-Xcmfb outp outn outp outn vcm vbn vbp vdd vss lwt_cmfb
+Xmult g1 g2 x1 x2 outp outn it1 vbp vdd vss lwt_mult
+Xcmfb outp outn outp outn vcm it1 vbp vdd vss lwt_cmfb
 * injection: both loops at once, differential (cm=0) or common mode (cm=1)
 Vi1 ga1 g1 dc 0 ac {(1-mode)*(1-hold)}
 Vi2 ga2 g2 dc 0 ac {(1-mode)*(1-hold)*(2*cm-1)}

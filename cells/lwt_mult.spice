@@ -6,8 +6,9 @@
 *   x1 x2   drains of the M1/M2 cascodes, into the triode devices (X nodes)
 *   o1 o2   output currents of M3/M4 (through their cascodes); o1 rises
 *           with g1 falling, i.e. with the positive input
-*   itune   current INTO the pin: I_t/8 from lwt_bias ((code+1) x 0.1 uA)
-*   vbn     nfet bias line of I_t (output, to lwt_cmfb's fixed sinks)
+*   itune   current INTO the pin: I_t/8 from lwt_bias ((code+1) x 0.1 uA);
+*           the pin is also the nfet bias line of I_t (the itune diode's
+*           gate), which lwt_cmfb's fixed sinks share
 *   vbp     pfet bias line of 2 I_t (output, to lwt_cmfb's pair tails)
 *   vdd vss supply
 *
@@ -17,7 +18,7 @@
 * the loop is exact at full code and the tail keeps the whole M17 drop.
 * Sizes: sizing/gm_cell.py (figures quoted as [sizing]).
 
-.subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbn vbp vdd vss
+.subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbp vdd vss
 
 * ---- source device of the M1/M2 pair -----------------------------------
 * M17: lvt pfet in triode (gate at vss), 2 I1 = 205 uA at about 0.25 V drop
@@ -61,12 +62,9 @@ XMT s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=500 L=0.5 nf=10 ad=80 as=87 pd=560 
 * W/L / 3.18 (lwt_cmfb), so the fixed sinks carry 0.4 I_t.
 XDT itune itune vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 nf=1 ad=4.6 as=4.6 pd=32 ps=32
 * nfet leg: a copy of the itune current into the pfet diode that sets vbp.
-XNL pd vbn vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 nf=1 ad=4.6 as=4.6 pd=32 ps=32
+XNL vbp itune vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 nf=1 ad=4.6 as=4.6 pd=32 ps=32
 * pfet diode: 1/16 of the tail, same L.
-XDP pd pd vdd vdd sky130_fd_pr__pfet_01v8 W=31.25 L=0.5 nf=1 ad=9.1 as=9.1 pd=63 ps=63
-* vbn is the itune diode's gate, vbp the pfet diode's gate
-Rvbn itune vbn 1
-Rvbp pd vbp 1
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=31.25 L=0.5 nf=1 ad=9.1 as=9.1 pd=63 ps=63
 
 * s1 decoupling, nfet gate capacitor (about 3 pF, 8 fF/um2): the quad's
 * gate-to-well capacitance (wells on s1) couples the gates to s1, and in
@@ -85,6 +83,6 @@ XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 * estimated wire loads: gate lines across the quad and the bias lines
 Cw1 g1 vss 30f
 Cw2 g2 vss 30f
-Cwn vbn vss 20f
+Cwn itune vss 20f
 Cwp vbp vss 20f
 .ends lwt_mult

@@ -24,18 +24,16 @@ XM13 x1 vdd vss vss sky130_fd_pr__nfet_01v8 W=4.75 L=3 nf=1 ad=1.38 as=1.38 pd=1
 XM14 x2 vdd vss vss sky130_fd_pr__nfet_01v8 W=4.75 L=3 nf=1 ad=1.38 as=1.38 pd=10.1 ps=10.1
 
 * ---- the two amplifiers -------------------------------------------------
-XA1 x1 inp g1 vbn vcn vcp vbpa vdd vss lwt_vicore_amp
-XA2 x2 inn g2 vbn vcn vcp vbpa vdd vss lwt_vicore_amp
+XA1 x1 inp g1 ibias vcn vcp vbpa vdd vss lwt_vicore_amp
+XA2 x2 inn g2 ibias vcn vcp vbpa vdd vss lwt_vicore_amp
 
 * ---- local bias from ibias (5 uA) ----------------------------------------
 * nfet diode at IC about 2 (W/L 2.3, L = 2): the fold sinks copy it x12.
 XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
-Rbn ibias vbn 1
 * nfet leg, 5 uA, into the pfet diode of the amplifier tails
-XB1 pbd vbn vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XB1 vbpa ibias vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
 * pfet diode: W/L 33 at 5 uA (IC about 1); the tails copy it x12
-XB2 pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 W=16.5 L=0.5 nf=1 ad=4.8 as=4.8 pd=34 ps=34
-Rbp pbd vbpa 1
+XB2 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 W=16.5 L=0.5 nf=1 ad=4.8 as=4.8 pd=34 ps=34
 * nfet cascode gate vcn: a 5 uA pfet copy into a narrow nfet diode (W/L 0.6,
 * IC about 8), about 0.15 V above the fold sinks' V_GS, so the sinks keep
 * about 0.15 V V_DS.
@@ -43,13 +41,13 @@ XB3 vcn vbpa vdd vdd sky130_fd_pr__pfet_01v8 W=16.5 L=0.5 nf=1 ad=4.8 as=4.8 pd=
 XB4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 ad=0.35 as=0.35 pd=3.2 ps=3.2
 * pfet cascode gate vcp: a 5 uA nfet copy out of a narrow pfet diode
 * (W/L 1, IC about 33), so the load devices keep about 0.3 V of V_SD.
-XB5 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XB5 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
 XB6 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * estimated wire loads
 Cwx1 x1 vss 5f
 Cwx2 x2 vss 5f
-Cwb vbn vss 10f
+Cwb ibias vss 10f
 .ends lwt_vicore
 
 * ---- one folded-cascode amplifier ------------------------------------------

@@ -75,8 +75,8 @@ def cell():
     """Offset multiplier of the quad, and the amplifier's gm, at full code."""
     mult = (Path(spice.ROOT) / "cells/lwt_mult.spice").read_text()
     mult = mult.replace("XM3 c3 g1 s2 s2", "XM3 c3 g1o s2 s2").replace(
-        ".subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbn vbp vdd vss",
-        ".subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbn vbp vdd vss\nVos g1o g1 {vos}")
+        ".subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbp vdd vss",
+        ".subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbp vdd vss\nVos g1o g1 {vos}")
     if "g1o" not in mult or "Vos g1o g1" not in mult:
         raise SystemExit("gm_cell: could not place the offset source in lwt_mult")
     work = Path(spice.tempfile.mkdtemp(prefix="sizing-"))
