@@ -93,6 +93,13 @@ def read(path, vectors=1, complex=False):
         raise MeasureError(f"{path}: {ncol} columns; {vectors} {kind} "
                            f"vector(s) need {need}")
     scale = data[:, 0]
+    if len(scale_cols) == 1 and not complex and ncol > 2 and ncol % 2 == 0 and all(
+            np.array_equal(data[:, c], scale) for c in range(2, ncol, 2)):
+        # the layout of ncol/2 real vectors with a scale before each, which
+        # also fits ncol - 1 single-scale vectors: the caller asked for too many
+        raise MeasureError(f"{path}: every other column repeats the scale: the file "
+                           f"holds {ncol // 2} vectors with a scale before each, "
+                           f"not the {vectors} asked for")
     for c in scale_cols[1:]:
         if not np.array_equal(data[:, c], scale):
             raise MeasureError(f"{path}: scale column {c + 1} differs from column 1 "

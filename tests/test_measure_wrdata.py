@@ -86,3 +86,18 @@ def test_bad_files(tmp_path, module, case):
 ])
 def test_missing_file(tmp_path, module, args):
     assert_fails(run_measure(module, tmp_path / "none.txt", *args), "no such file")
+
+
+def test_scale_per_vector_not_read_as_more_vectors(tmp_path):
+    """Two real vectors, a scale before each (4 columns), asked as three
+    single-scale vectors (also 4 columns): refused, not read with the time
+    column as a vector."""
+    import numpy as np
+    from measure import MeasureError, wrdata
+    t = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "two.txt"
+    wrdata.write(path, t, [np.sin(1e6 * t), np.cos(1e6 * t)])
+    with pytest.raises(MeasureError, match="repeats the scale"):
+        wrdata.read(path, vectors=3)
+    got = wrdata.read(path, vectors=2)
+    assert np.allclose(got.values[1], np.cos(1e6 * t))

@@ -24,3 +24,20 @@ Second review of the plan (a person's reading, nothing simulated):
 |---|---|---|
 | 1 fixed sinks can hold the ladder dead at 0 V | did not show in these circuits; the fixed share is 0.4 I_t anyway | docs/notes/startup-deadlock.md: this design and a plan-like variant (0.75 I_t fixed sinks, no injection) both start from ladder nodes at 0 V with iref on, at tt and at slow_cold; benches/startup.sp starts from all nodes at 0 V (uic) |
 | 2 opening one core loop overstates the margin | held; fixed in the bench | doc/design_review.rst: one loop open read 68.6 deg, both open 53.9 deg (tt, code 127); core_loop prints the smaller of differential and common mode; project row core_loop_pm_cm |
+
+Noticed while building, not changed here:
+
+- vcm tracks res_high_po by design (plan, V_cm budget): 0.255 / 0.282 /
+  0.227 V at tt / slow_cold / fast_hot (benches/dac.sp); at the crossings of
+  resistor corner and temperature that the locked corners do not pair, it
+  reached 0.211 V (ss, -20 C, resistors low) and 0.302 V (ff, 85 C,
+  resistors high) in a run of lwt_bias alone. Both end with the crossings
+  run of the next issue.
+- The kit's mismatch slope for pfet_01v8_lvt reads 10.89 mV um in its
+  model files; the plan and the review quote 13.9. No matched device here is
+  lvt.
+- At the ss corner the kit's models stop ngspice ("Pclm is not positive")
+  for some narrow long devices (nfet W=0.42 L=20, pfet W=1 L=20 and W=1
+  L=10); none is used.
+- `signoff sim` runs the points of `--at` and `--samples` in parallel, and
+  two `signoff sim` of one bench at once share a build folder.
