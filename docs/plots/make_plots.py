@@ -27,11 +27,18 @@ def main():
     import matplotlib.pyplot as plt
 
     at = ",".join(str(c) for c in CODES)
+    # signoff sim judges the fc rows at every point of --at, so its exit
+    # status says nothing here; each point's data file must exist instead
     subprocess.run(["signoff", "sim", "signoff/filter.toml", "ac", "--corner", "tt",
-                    "--at", f"code={at}"], cwd=ROOT, check=True)
+                    "--at", f"code={at}"], cwd=ROOT)
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     for code in CODES:
-        path = ROOT / f"build/signoff/filter.sim.ac/spec/ac/tt_code_{code}/ac.txt"
+        runs = ROOT / "build/signoff/filter.sim.ac/spec/ac"
+        found = [p for p in (runs / f"tt_code_{code}.0/ac.txt", runs / f"tt_code_{code}/ac.txt")
+                 if p.is_file()]
+        if not found:
+            raise SystemExit(f"make_plots: no ac data for code {code} under {runs}")
+        path = found[0]
         f, (h,) = read_signals(path, signals=1, pair=True, complex=True)
         ax.semilogx(f, 20 * np.log10(np.abs(h)), label=f"code {code}")
     ax.set_ylim(-60, 5)

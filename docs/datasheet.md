@@ -46,7 +46,13 @@ keeps 0.257, 0.387 and 0.172 V.
 
 Differential gain, outp - outn over the source (500 ohm a side included),
 codes 0, 16, 64 and 127; made by `make plots` (signoff sim ... ac --corner
-tt, schematic).
+tt --at code=0,16,64,127, schematic): fc 0.22, 2.54, 9.15 and 27.6 MHz,
+19.7, 19.0, 16.0 and 17.8 dB at twice the cutoff, dc gain -1.8 to -2.4 dB.
+The ladder's compensation of the cells' excess phase is sized at full code
+and the lag is fixed in time, so at middle codes the response is
+over-damped: fc at code 64 is 9.2 MHz where the cells' Gm alone (164 uS,
+make gm-sweep) would put about 14 MHz, and the shoulder near 40 MHz is the
+lead resistors' zeros.
 
 ## Design notes
 
