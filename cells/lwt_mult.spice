@@ -14,8 +14,11 @@
 *
 * Law (Lo, Hung and Ismail, Sections II.B-C): with M1-M4 one W/L in weak or
 * moderate inversion, I3/I4 = I1/I2, so I3 - I4 = 2 I_t (I1 - I2)/(I1 + I2)
-* and Gm = F I_t/V_cm g(IC3)/g(IC1). I1 = I_t = 102.4 uA at full code, so
-* the loop is exact at full code and the tail keeps the whole M17 drop.
+* and Gm = F I_t/V_cm g(IC3)/g(IC1). I1 is meant to equal I_t at full
+* code (12.8 uA into itune x 8 = 102.4 uA), so that the loop is exact there
+* and the tail keeps the whole M17 drop; this cut has I1 = 100 uA and
+* I_t = 92 uA (the tail's mirror sees 0.26 V against its diode's 0.9 V),
+* Gm/(F I_t/V_cm) = 0.97 at full code (sizing/gm_sweep.py).
 * Sizes: sizing/gm_cell.py (figures quoted as [sizing]).
 
 .subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbp vdd vss
@@ -53,7 +56,8 @@ XMC3 o1 vss c3 c3 sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=2 ad=14.5 as=29 pd=103 
 XMC4 o2 vss c4 c4 sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=2 ad=14.5 as=29 pd=103 ps=206
 
 * ---- tail 2 I_t ----------------------------------------------------------
-* 16 x the pfet diode (12.8 uA at full code): 205 uA at IC about 1.4,
+* 16 x the pfet diode (12.8 uA at full code): 205 uA by ratio, 184 uA as
+* built (short L, V_SD 0.26 V against the diode's 0.9 V), IC about 1.4,
 * V_SD(sat) about 0.13 V, inside the M17 drop that it gets at full code.
 XMT s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=500 L=0.5 nf=10 ad=80 as=87 pd=560 ps=610
 

@@ -15,8 +15,8 @@
 .subckt lwt_vicore inp inn x1 x2 g1 g2 ibias vdd vss
 
 * ---- triode pair, gates at vdd ------------------------------------------
-* W/L = 1.58 gives I1 = 102 uA at V_X = 0.25 V, tt [sizing: triode], equal
-* to I_t at full code (R1). g_t = dI1/dV_X is about 0.36 mS; with C_X it
+* W/L = 1.58 gives I1 = 98 uA at V_X = 0.25 V, tt [sizing: triode] (100 uA
+* in the cell), near I_t at full code (R1). g_t = dI1/dV_X is about 0.36 mS; with C_X it
 * sets the core loop's second pole, so the area is small (14 um2: about
 * 60 fF of gate-drain load on X); its mismatch reaches the input divided
 * by about 4 (dI1/I1 = dVt/Vov, referred through g_t), 0.3 mV.
