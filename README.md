@@ -65,7 +65,8 @@ Every figure below comes from the schematic (no layout is drawn yet) at tt
 | function mask, tt (>= 0 dB) | 0.98 dB | signoff run (function) | met |
 | start-up settling (<= 20 us) | 14.2 us (code 0), 0.79 us (code 127) | signoff run (startup) | met |
 | common-mode loop margin (>= 45 deg) | 48.6 deg (code 0), 76.3 deg (code 127) | signoff run (cm_loop) | met |
-| core loop margin, both loops (>= 45 deg) | 47.3 deg (code 0), 53.9 deg (code 127) | sim core_loop | met |
+| core loop margin, both loops (>= 45 deg) | 47.3 deg (code 0), 53.9 deg (code 127) | signoff run (core_loop) | met |
+| core loop margin, common mode (project row, >= 45 deg) | 82.8 deg (code 0), 79.4 deg (code 127) | signoff run (core_loop) | met |
 | model's cutoff against the transistors (<= 5 %) | not built | - | pending |
 
 Other figures at tt: dc gain -1.8 dB (code 0) and -2.4 dB (code 127), peak

@@ -33,8 +33,8 @@ fast_hot (ff, 1.98 V, 85 C, resistors and MIM low).
 | start-up settling, code 0 / 127 | 14.2 / 0.79 us | 19.2 / 1.06 us | 10.6 / 0.59 us | <= 20 us |
 | common-mode loop margin, worst node, code 0 / 127 | 48.6 / 76.3 deg | 50.2 / 86.6 | 48.9 / 72.4 | >= 45 deg |
 
-Core loop (sim core_loop, both loops open; smaller of differential and
-common mode): 47.3 / 53.9 deg (tt, code 0 / 127), 51.8 / 60.6 (slow_cold),
+Core loop (signoff run, core_loop bench, both loops open; smaller of
+differential and common mode): 47.3 / 53.9 deg (tt, code 0 / 127), 51.8 / 60.6 (slow_cold),
 53.0 / 58.3 (fast_hot). The cell's Gm lags 27, 34.5 and 33.4 deg at
 20 MHz (tt, slow_cold, fast_hot). Core amplifier output (the quad's gate)
 0.625 V (tt), 0.193 V (slow_cold), 1.029 V (fast_hot); the quad's tail
