@@ -23,19 +23,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 
-def grab(out, names):
-    val = {}
-    for line in out.splitlines():
-        key, _, rest = line.partition("=")
-        key = key.strip()
-        if key in names and rest.strip():
-            val[key] = float(rest.split()[0].rstrip(","))
-    missing = [n for n in names if n not in val]
-    if missing:
-        raise SystemExit(f"gm_cell: no figure {missing} in ngspice output")
-    return val
-
-
 def devices():
     body = """
 Vs s 0 1.55
@@ -68,7 +55,7 @@ echo "drop17 = $&drop17"
 .endc
 """
     out, _ = spice.run("gm_cell devices", body)
-    return grab(out, ["vsg", "gmid", "cgg", "i1", "gt", "drop17"])
+    return spice.figures(out, ["vsg", "gmid", "cgg", "i1", "gt", "drop17"], "gm_cell")
 
 
 def cell():
@@ -83,16 +70,7 @@ def cell():
     (work / "mult_os.spice").write_text(mult)
     body = spice.cells("lwt_vicore", "lwt_cmfb", "lwt_gm") + f""".include {work / 'mult_os.spice'}
 .param vos=0
-Vdd vdd 0 {{vdd}}
-Vcm vcm 0 0.25
-Vip inp vcm 0
-Vin inn vcm 0
-It vdd itune 12.8u
-Ib vdd ibias 5u
-X1 inp inn outp outn outp outn vcm itune ibias vdd 0 lwt_gm
-Vop outp vcm 0
-Von outn vcm 0
-.control
+{spice.held_cell("12.8u")}.control
 op
 let d0 = i(vop) - i(von)
 let gma = @m.x1.xcore.xa1.xi1.msky130_fd_pr__pfet_01v8[gm]
@@ -119,7 +97,7 @@ echo "d2 = $&d2"
 .endc
 """
     out, _ = spice.run("gm_cell offset", body, keep=work)
-    return grab(out, ["d0", "d1", "d2", "gma", "cg", "gm1", "gtc"])
+    return spice.figures(out, ["d0", "d1", "d2", "gma", "cg", "gm1", "gtc"], "gm_cell")
 
 
 def main():

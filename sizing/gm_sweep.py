@@ -26,22 +26,11 @@ V_CM = 0.25
 
 def point(code):
     itune = (code + 1) * 0.1e-6
-    body = spice.cells("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm") + f"""
-Vdd vdd 0 {{vdd}}
-Vcm vcm 0 {V_CM}
-Vip inp vcm 0
-Vin inn vcm 0
-It vdd itune {itune}
-Ib vdd ibias 5u
-X1 inp inn outp outn outp outn vcm itune ibias vdd 0 lwt_gm
-Vop outp vcm 0
-Von outn vcm 0
-.control
+    body = spice.cells("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm") + spice.held_cell(itune, V_CM) + """.control
 op
 let d0 = i(vop) - i(von)
 let tail = @m.x1.xmult.xmt.msky130_fd_pr__pfet_01v8[id]
 let vth = @m.x1.xcore.xm13.msky130_fd_pr__nfet_01v8[vth]
-let vgs = v(vdd)
 echo "d0 = $&d0"
 echo "tail = $&tail"
 echo "vth = $&vth"
@@ -53,13 +42,7 @@ echo "d1 = $&d1"
 .endc
 """
     out, _ = spice.run(f"gm sweep code {code}", body)
-    val = {}
-    for line in out.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("d0", "d1", "tail", "vth"):
-            val[parts[0].strip()] = float(parts[1])
-    if len(val) != 4:
-        raise SystemExit(f"gm_sweep: code {code}: missing figures in ngspice output {val}")
+    val = spice.figures(out, ["d0", "d1", "tail", "vth"], f"gm_sweep: code {code}")
     gm = (val["d1"] - val["d0"]) / 1e-3
     i_t = abs(val["tail"]) / 2
     vov = 1.8 - val["vth"]

@@ -50,3 +50,36 @@ def run(title, body, files=(), corner="tt", temp=27, vdd=1.8, keep=None):
         if not (work / f).is_file():
             raise SystemExit(f"sizing: ngspice wrote no {f} in {work}")
     return out, work
+
+
+def held_cell(itune, vcm=0.25):
+    """One lwt_gm at dc test: inputs and outputs held at vcm by 0 V sources
+    (Vip, Vin, Vop, Von), itune fed ITUNE and ibias 5 uA by test sources."""
+    return f"""Vdd vdd 0 {{vdd}}
+Vcm vcm 0 {vcm}
+Vip inp vcm 0
+Vin inn vcm 0
+It vdd itune {itune}
+Ib vdd ibias 5u
+X1 inp inn outp outn outp outn vcm itune ibias vdd 0 lwt_gm
+Vop outp vcm 0
+Von outn vcm 0
+"""
+
+
+def figures(out, names, who):
+    """The lines 'name = number' of ngspice output OUT for each of NAMES.
+
+    Raises SystemExit naming WHO if any is missing.
+    """
+    val = {}
+    for line in out.splitlines():
+        key, _, rest = line.partition("=")
+        key = key.strip()
+        if key in names and rest.strip():
+            val[key] = float(rest.split()[0].rstrip(","))
+    missing = [n for n in names if n not in val]
+    if missing:
+        raise SystemExit(f"{who}: no figure {missing} in ngspice output")
+    return val
+
