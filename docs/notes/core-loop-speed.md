@@ -4,7 +4,7 @@
 pairs at 20 uA) had a Gm(jw) with a linear phase lag of 3.5 deg per MHz
 (a delay of about 10 ns): 36 deg at 10 MHz, while the plan budgets 2 deg at
 the full-code cutoff. In the ladder that made a resonance near 30 MHz,
-22 dB above the passband (benches/ac.sp at tt, code 127).
+22 dB above the passband (benches/ac.sp at tt, code 127, schematic).
 
 **Cause.** The core loop closes through the quad's gate node. Its first-
 order crossover is (gm1/g_t) gm_a / (2 pi C_G): gm1/g_t is about 5

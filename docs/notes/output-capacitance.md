@@ -1,8 +1,8 @@
 # Offset-sized fixed sinks loaded the ladder nodes
 
 **Failure.** With the fixed output sink pair at the plan's 900 um2 (W=105
-L=8.5), one cell output measured 0.55 pF (benches: sizing/ladder.py's two-
-port, tt), and node 1 carries four outputs: 2.2 pF of pins against a whole
+L=8.5), one cell output measured 0.55 pF (sizing/ladder.py's two-port run, tt,
+schematic), and node 1 carries four outputs: 2.2 pF of pins against a whole
 node capacitance Cu of about 1.8 pF for a 28-30 MHz cutoff. The cutoff
 could not have reached its target.
 
@@ -16,4 +16,4 @@ offset; at 0.4 I_t the sink's mismatch reaches the input as only about
 CMFB-driven sinks went from L=2 to L=4 (gds 25 -> 10 uS) and back to L=2
 for the common-mode loop (docs/notes/cm-loop.md): the cell's output
 conductance is about 30 uS, and the filter's dc gain -2.6 dB
-(benches/ac.sp, tt, code 127).
+(signoff sim ... ac, tt, code 127, schematic).

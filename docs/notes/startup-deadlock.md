@@ -7,7 +7,8 @@ two input cells (2 I_t a side) while its four cells' fixed sinks take
 
 **Runs.** The function bench's netlist (whole filter with lwt_bias and
 lwt_dac7, code 127, tones on), supply and iref on, `.ic` holding the six
-ladder nodes at 0 V for the operating point, then a 3 us transient:
+ladder nodes at 0 V for the operating point, then a 3 us transient (plain ngspice on that
+netlist, schematic):
 
 | circuit | corner | node 1 | node 2 | outputs |
 |---|---|---|---|---|
