@@ -7,6 +7,7 @@ the same ngspice settings that signoff uses (ngbehavior=hsa, one thread).
 """
 
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -14,14 +15,46 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def header(corner="tt", temp=27, vdd=1.8):
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=27, res="typ", cap="typ"),
+    "slow_cold": dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high"),
+    "slow_hot": dict(process="ss", vdd=1.62, temp=85, res="high", cap="high"),
+    "fast_hot": dict(process="ff", vdd=1.98, temp=85, res="low", cap="low"),
+}
+
+
+def _section(path, name):
+    """The model cards of one section of the kit's combined library."""
+    text = path.read_text()
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not body:
+        raise SystemExit(f"sizing: no section {name} in {path}")
+    for line in body[1].split("\n"):
+        words = [w.strip("\"'") for w in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(process="tt", temp=27, vdd=1.8, res="typ", cap="typ", seed=None):
+    """Model cards of a corner (passives swapped in), temperature and vdd.
+
+    A SEED draws one mismatch sample from the kit's mismatch section.
+    """
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("sizing: PDK_ROOT is not set")
     lib = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not lib.is_file():
         raise SystemExit(f"sizing: no model library at {lib}")
-    return (f".lib {lib} {corner}\n.option scale=1e-6\n.temp {temp}\n"
+    text = "\n".join(_section(lib, process + ("_mm" if seed else "")))
+    if res != "typ":
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return (f"{text}\n.option scale=1e-6 seed={seed or 1}\n.temp {temp}\n"
             f".param vdd={vdd}\n")
 
 
@@ -29,7 +62,7 @@ def cells(*names):
     return "".join(f".include {ROOT / 'cells' / n}.spice\n" for n in names)
 
 
-def run(title, body, files=(), corner="tt", temp=27, vdd=1.8, keep=None):
+def run(title, body, files=(), keep=None, **corner):
     """Run TITLE + header + BODY in a fresh folder; return (stdout, folder).
 
     FILES are names that the deck writes (wrdata); each must exist after
@@ -39,7 +72,7 @@ def run(title, body, files=(), corner="tt", temp=27, vdd=1.8, keep=None):
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = work / "deck.sp"
-    deck.write_text(f"{title}\n" + header(corner, temp, vdd) + body + "\n.end\n")
+    deck.write_text(f"{title}\n" + header(**corner) + body + "\n.end\n")
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
                           capture_output=True, text=True, timeout=600)
     out = proc.stdout + proc.stderr
