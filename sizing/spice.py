@@ -1,9 +1,10 @@
 """Run a plain ngspice deck on the kit's models, for the sizing scripts.
 
 A sizing run is not a bench: it characterises one block or one device at
-the typical corner so that a script can derive sizes from it. The deck
-gets the combined SKY130 models from $PDK_ROOT, the kit's scale option and
-the same ngspice settings that signoff uses (ngbehavior=hsa, one thread).
+a corner so that a script can derive sizes from it. The deck gets the
+combined SKY130 models of the corner from $PDK_ROOT, the kit's scale option
+and the same ngspice settings that signoff uses (ngbehavior=hsa, one
+thread).
 """
 
 import os
