@@ -6,7 +6,7 @@
 #                  configuration, then the pending list
 #   make sizing    the sizing scripts (block runs at tt)
 #   make gm-sweep  one cell's Gm at codes 0, 64 and 127 against F I_t/V_cm (R1)
-#   make plots     the datasheet's curves (docs/plots/*.png) from a tt run
+#   make plots     the datasheet's curves (doc/plots/*.png) from a tt run
 #
 # signoff (the project's sign-off tool) must be on PATH; only a last line of
 # SIGNOFF PASS is signed off.
@@ -41,4 +41,4 @@ gm-sweep:
 	$(PYTHON) sizing/gm_sweep.py
 
 plots:
-	$(PYTHON) docs/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py

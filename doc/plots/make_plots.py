@@ -1,8 +1,8 @@
 """The datasheet's curves, from signoff runs of the filter's schematic at tt.
 
-Run: python3 docs/plots/make_plots.py   (make plots)
+Run: python3 doc/plots/make_plots.py   (make plots)
 
-Writes docs/plots/ac_tt.png: the differential response of lwt_lpf3 at
+Writes doc/plots/ac_tt.png: the differential response of lwt_lpf3 at
 codes 0, 16, 64 and 127, from `signoff sim signoff/filter.toml ac --corner
 tt --at code=...` (benches/ac.sp, schematic, typical corner). The figure's
 caption names that run. matplotlib is needed here only (not by the tests).
@@ -49,7 +49,7 @@ def main():
     ax.set_title("lwt_lpf3, schematic, tt (signoff sim ... ac --corner tt)", fontsize=9)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    out = ROOT / "docs/plots/ac_tt.png"
+    out = ROOT / "doc/plots/ac_tt.png"
     fig.savefig(out)
     print(f"wrote {out}")
 

@@ -43,8 +43,8 @@ lwt_cmfb, lwt_bias, lwt_dac7), `sizing/` (Python sizing from block runs),
 measurement code: -3 dB, coherent IM3, mask, offset, settling), `tests/`
 (pytest; `tests/cases/` inputs written here, `tests/faults/` planted bugs),
 `signoff/` (filter.toml, the copy of the locked limits, the pending list),
-`docs/` (datasheet, review table, notes on design failures, plots),
-`doc/design_review.rst` (second-review cases that held).
+`doc/` (datasheet, the review table `doc/design_review.rst`, notes on design
+failures, plots).
 
 ## Results at the typical corner (schematic)
 
@@ -73,7 +73,7 @@ Other figures at tt: dc gain -1.8 dB (code 0) and -2.4 dB (code 127), peak
 0.04 and 0 dB (sim ac); the cell's Gm 317 uS at full code, 4.0 uS at code 0,
 Gm/(F I_t/V_cm) 0.97 at full code and 1.38 at code 0 (make gm-sweep); the
 cell's Gm lags 27 deg at 20 MHz (sim core_loop, phase_err_deg). The corner
-figures and the misses are in `docs/datasheet.md` and `signoff/pending`.
+figures and the misses are in `doc/datasheet.md` and `signoff/pending`.
 
 ## Commands
 

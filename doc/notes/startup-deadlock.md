@@ -1,14 +1,15 @@
-# Second review, case 1: a dead start with the ladder nodes at 0 V
+# A dead start with the ladder nodes at 0 V (second review, case 1)
 
 **Case (read from the plan).** With fixed output sinks at 0.75 I_t, the
 ladder nodes at 0 V and iref already on, node 1 gets current only from the
 two input cells (2 I_t a side) while its four cells' fixed sinks take
-3 I_t: the node would stay at tens of millivolts.
+3 I_t, so the node would stay at tens of millivolts.
 
 **Runs.** The function bench's netlist (whole filter with lwt_bias and
-lwt_dac7, code 127, tones on), supply and iref on, `.ic` holding the six
-ladder nodes at 0 V for the operating point, then a 3 us transient (plain ngspice on that
-netlist, schematic):
+lwt_dac7, code 127, tones on) was run with supply and iref on and `.ic`
+holding the six ladder nodes at 0 V for the operating point, then for a
+3 us transient (plain ngspice on that netlist, schematic). The table gives
+the node levels at the end:
 
 | circuit | corner | node 1 | node 2 | outputs |
 |---|---|---|---|---|
@@ -19,8 +20,8 @@ netlist, schematic):
 
 All start. Near 0 V the fixed sinks are in triode and carry only part of
 their current, node 1 rises to a few tens of millivolts, and there the
-terminating cell Gs and G21 already pass part of their tails; each step up
+terminating cell Gs and G21 already pass part of their tails. Each step up
 wakes them further, so the low state is not an equilibrium in these
-circuits. The case did not show; the design keeps the fixed share at
-0.4 I_t anyway, and the start-up bench starts from all nodes at 0 V with
-iref on from t = 0 (`uic`).
+circuits. The case did not show. The design keeps the fixed share at
+0.4 I_t all the same, and the start-up bench starts from all nodes at 0 V
+with iref on from t = 0 (`uic`).

@@ -1,12 +1,13 @@
 # The tune DAC took tens of microseconds to start
 
-**What failed.** In the function bench (supply ramped from 0 to 1.8 V in 1 us, iref
-on from t = 0, every node at 0 V, code 127), the DAC had not started 3 us in:
-v(iunit) was 0.08 V and v(idac) was 1.70 V, so every itune pin sat near 40 mV and
-the Gm cells' tails carried nothing. A run of lwt_bias and lwt_dac7 alone, with
-cell loads, showed the same thing: about 60 us at code 127, and longer at code 0.
+**What failed.** The DAC had not started 3 us into the function bench
+(supply ramped from 0 to 1.8 V in 1 us, iref on from t = 0, every node at
+0 V, code 127, schematic). v(iunit) was 0.08 V and v(idac) 1.70 V, so
+every itune pin sat near 40 mV and the Gm cells' tails carried nothing. A
+run of lwt_bias and lwt_dac7 alone with cell loads (schematic) showed the
+same start-up time, about 60 us at code 127 and longer at code 0.
 
-**Cause.** There were two slow gate lines.
+**Cause.** Two gate lines were slow.
 - The DAC's unit gate line (iunit) held 129 units of nfet W=1 L=20, about 11 pF. Its
   only current was the 0.2 uA of the one-unit reference diode, so it needed tens of
   us to charge.
@@ -24,17 +25,18 @@ cell loads, showed the same thing: about 60 us at code 127, and longer at code 0
   lvt cascodes W=12.5 L=0.5. At code 0 the idac line has tau of about 0.22 us.
   The cost is matching: 1.43% per cell at full code and 1.72% at code 0, against
   0.72% and 0.84% before. W=100 L=2 would take 3.4 us at code 0.
-- Start-up section in lwt_bias. A node k stays high until the DAC's gate line
-  nears its level: a weak pull-up (three long pfets, 0.14-0.37 uA) works against a
-  5-unit detector on iunit. While k is high:
+- A start-up section in lwt_bias holds a node k high until the DAC's gate
+  line nears its level. A weak pull-up (three long pfets, 0.14-0.37 uA)
+  works against a 5-unit detector on iunit. While k is high:
   - a 14.5 uA sink holds idac down, so the line gets its V_SG in about 0.1 us and
     later returns from the low side, the fast direction for a diode;
   - an nfet follower kicks iunit up.
 
   At dc, k sits below 0.1 V, with a margin of 3.9x or more over the pull-up.
 
-**Check.** `signoff sim signoff/filter.toml dac --corner C --at code=N`. settle_src_us
-is measured from vdd reaching 90% until every itune and ibias output is within 1%:
+**Check.** `signoff sim signoff/filter.toml dac --corner C --at code=N`
+(schematic) prints settle_src_us, from vdd reaching 90% until every itune
+and ibias output is within 1%:
 - code 0: 0.62 us (tt), 0.70 us (slow_cold), 0.56 us (fast_hot);
 - code 127: 0.55 us, 0.65 us, 0.48 us.
 

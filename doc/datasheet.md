@@ -1,0 +1,81 @@
+# lwt_lpf3 datasheet (first cut, schematic)
+
+lwt_lpf3 is a third-order Butterworth Gm-C lowpass, the I channel, in
+SKY130 at 1.62-1.98 V and -20 to 85 C, with its cutoff set by a 7-bit code
+(static pins tune0..tune6). All figures are from the schematic (ngspice 45
+on the kit's models, with junction areas and estimated wire loads), since
+no layout is drawn yet. The first cut was run at the three corners locked
+at the time:
+
+- tt (1.8 V, 27 C)
+- slow_cold (ss, 1.62 V, -20 C, resistors and MIM high)
+- fast_hot (ff, 1.98 V, 85 C, resistors and MIM low)
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| inp, inn | in | differential, common mode on vcm, from 500 ohm a side |
+| outp, outn | out | differential, common mode 0.25 V (vcm), into 1 pF a side |
+| vcm | out | 0.255 V (tt), 0.282 V (slow_cold), 0.227 V (fast_hot); drives gates only |
+| iref | in | 10 uA pushed in from a higher node |
+| tune0..tune6 | in | static code bits, vdd = 1 |
+| vdd, vss | supply | 1.62-1.98 V |
+
+## Characterisation (signoff run signoff/filter.toml, this release)
+
+| figure | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| fc at code 0 | 220 kHz | 190 kHz | 315 kHz | <= 650 kHz |
+| fc at code 127 | 27.6 MHz | 21.6 MHz | 31.2 MHz | >= 20 MHz (stretch 25) |
+| gain at 2 fc below dc, code 0 / 127 | 19.7 / 17.8 dB | 19.4 / 19.8 dB | 20.7 / 28.6 dB | >= 15 dB |
+| IM3, 8 + 9 MHz, 200 mVpp each | -39.0 dBc | -32.5 dBc | -29.5 dBc | <= -35 dBc (stretch -45) |
+| input noise at 2 MHz, code 127 (.noise estimate) | 87.5 nV/rtHz | 87.4 | 90.8 | <= 60 |
+| offset sigma, 30 samples, code 0 / 127 | 5.87 / 5.94 mV | - | - | <= 5 mV (tt) |
+| supply current, code 127 | 5.76 mA | - | - | <= 6 mA (tt) |
+| function mask margin (1, 10, 150 MHz) | 0.98 dB | 0.75 dB | -0.40 dB | >= 0 dB |
+| start-up settling, code 0 / 127 | 14.2 / 0.79 us | 19.2 / 1.06 us | 10.6 / 0.59 us | <= 20 us |
+| common-mode loop margin, worst node, code 0 / 127 | 48.6 / 76.3 deg | 50.2 / 86.6 | 48.9 / 72.4 | >= 45 deg |
+
+The core loop bench opens both loops and reports the smaller of the
+differential and common-mode margins. In the signoff run it read
+47.3 / 53.9 deg at tt (code 0 / 127), 51.8 / 60.6 at slow_cold and
+53.0 / 58.3 at fast_hot. The cell's Gm lags 27, 34.5 and 33.4 deg at
+20 MHz (tt, slow_cold, fast_hot). The core amplifier output (the quad's
+gate) sits at 0.625 V (tt), 0.193 V (slow_cold) and 1.029 V (fast_hot),
+and the quad's tail keeps 0.257, 0.387 and 0.172 V.
+
+## Response at tt
+
+![ac response at tt](plots/ac_tt.png)
+
+The plot shows the differential gain, outp - outn over the source
+(500 ohm a side included), at codes 0, 16, 64 and 127. `make plots` made it
+from `signoff sim signoff/filter.toml ac --corner tt --at code=0,16,64,127`
+(schematic). The cutoffs are 0.22, 2.54, 9.15 and 27.6 MHz, the gain at
+twice the cutoff is 19.7, 19.0, 16.0 and 17.8 dB below dc, and the dc gain
+is -1.8 to -2.4 dB. The ladder's compensation of the cells' excess phase
+is sized at full code and the lag is fixed in time, so the response is
+over-damped at the middle codes. At code 64 fc is 9.2 MHz where the cells'
+Gm alone (164 uS, make gm-sweep) would put about 14 MHz. The shoulder near
+40 MHz comes from the lead resistors' zeros.
+
+## Design notes
+
+- Headroom at 1.62 V cold. The kit's pfet_01v8 needs 0.92 V of V_SG at
+  43 nA per square (tt, the quad's density) and about 1.0 V at slow_cold.
+  With M17's 0.26-0.39 V drop the quad's gates sit at 0.19 V at slow_cold,
+  near the bottom of the folded-cascode output, and the quad's low current
+  density (W/L 2400) is what keeps them above the rail there
+  (sizing/gm_cell.py and sim core_loop, schematic).
+- Device choice. Every matched pfet is pfet_01v8, because the lvt device's
+  mismatch is about twice as large. The lvt device is used only for M17
+  (its drop moves less with the corners) and for the cascodes of the bias
+  block and the DAC.
+- Capacitors. The MIM density is 2.03 fF/um2 (tt), and every node
+  capacitor has a series res_high_po lead resistor. The ladder holds
+  20.2 pF of MIM (both sides), each cell 2.7 pF (its gate-node capacitors)
+  and vcm 3.2 pF.
+- The misses and their causes are on `signoff/pending`, the review findings
+  in `doc/design_review.rst`, and the design failures met on the way in
+  `doc/notes/`.
