@@ -42,3 +42,8 @@ gm-sweep:
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# one cell of each candidate in sizing/candidates at the four locked corners
+.PHONY: cell-budget
+cell-budget:
+	$(PYTHON) sizing/cell_budget.py sizing/candidates/*/candidate.toml
