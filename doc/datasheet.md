@@ -11,16 +11,70 @@ at the time:
 - slow_cold (ss, 1.62 V, -20 C, resistors and MIM high)
 - fast_hot (ff, 1.98 V, 85 C, resistors and MIM low)
 
-## Pins
+## Ports
 
-| pin | direction | level |
-|---|---|---|
-| inp, inn | in | differential, common mode on vcm, from 500 ohm a side |
-| outp, outn | out | differential, common mode 0.25 V (vcm), into 1 pF a side |
-| vcm | out | 0.255 V (tt), 0.282 V (slow_cold), 0.227 V (fast_hot); drives gates only |
-| iref | in | 10 uA pushed in from a higher node |
-| tune0..tune6 | in | static code bits, vdd = 1 |
-| vdd, vss | supply | 1.62-1.98 V |
+This section gives the ports of the filter and of the blocks that you
+connect when you use a block on its own: the transconductor lwt_gm, the
+bias block lwt_bias and the tune DAC lwt_dac7. Currents are dc, with their
+direction at the pin. The levels and currents are the design values that
+sizing/dac_bias.py and the cells set, at tt, slow_cold and fast_hot
+(schematic), unless a run is named.
+
+### lwt_lpf3
+
+| pin | direction | level | current |
+|---|---|---|---|
+| inp, inn | in | differential, common mode on vcm, from 500 ohm a side | gates only |
+| outp, outn | out | differential, common mode 0.25 V (vcm), into 1 pF a side | no dc load |
+| vcm | out | 0.255 V (tt), 0.282 V (slow_cold), 0.227 V (fast_hot) | drives gates only |
+| iref | in | 0.70-0.77 V (an nfet V_GS) | 10 uA into the pin, from a higher node |
+| tune0..tune6 | in | static code bits, vdd = 1, vss = 0, tune0 the LSB | gates only |
+| vdd, vss | supply | 1.62-1.98 V | supply current in the table below |
+
+### lwt_gm
+
+| pin | direction | level | current |
+|---|---|---|---|
+| inp, inn | in | common mode 0.25 V (vcm) | gates only |
+| outp, outn | out | common mode 0.25 V (the ladder node) | differential Gm (v(inp) - v(inn)), sourced into the load |
+| cmsp, cmsn | in | tied to outp, outn | gates only |
+| vcm | in | 0.25 V | gates only |
+| itune | in | nfet diode, within 0.3-1.0 V | (code + 1) x 0.1 uA into the pin (I_t/8) |
+| ibias | in | nfet diode | 5 uA into the pin |
+| vdd, vss | supply | 1.62-1.98 V | - |
+
+Gm is F I_t/V_cm: 317 uS at code 127 and 4.0 uS at code 0 (make gm-sweep,
+tt, schematic). The itune pin is also the cell's nfet I_t line, and the
+fixed sinks of lwt_cmfb hang on it, about 530 um2 of gate in all. cmsp and
+cmsn are apart only in the cm_loop bench, which breaks the common-mode loop
+there. lwt_gm is built from lwt_vicore, lwt_mult and lwt_cmfb, so a deck
+that uses it includes cells/lwt_gm.spice, lwt_vicore.spice, lwt_mult.spice
+and lwt_cmfb.spice. signoff/filter.toml lists the four as the cell's
+schematic.
+
+### lwt_bias
+
+| pin | direction | level | current |
+|---|---|---|---|
+| iref | in | 0.70-0.77 V (an nfet V_GS) | 10 uA into the pin, from a higher node |
+| iunit | out | 0.73-0.81 V (lwt_dac7's unit gate line), up to 1.12 V at slow_cold | 20 uA out of the pin |
+| idac | in | vdd - V_SG, 0.46 V at slow_cold and full code, up to 1.3 V | (code + 1) x 0.4 uA out of the pin, drawn by lwt_dac7 |
+| vcm | out | 0.255 V (tt), 0.282 V (slow_cold), 0.227 V (fast_hot) | drives gates only |
+| itune1..itune8 | out | 0.3-1.0 V, up to 1.13 V at slow_cold | (code + 1) x 0.1 uA (idac/4) out of each pin |
+| ibias1..ibias8 | out | the cell's nfet diode | 5 uA (iref/2) out of each pin |
+| vdd, vss | supply | 1.62-1.98 V | 244 uA with lwt_dac7 at code 127, iref included |
+
+### lwt_dac7
+
+| pin | direction | level | current |
+|---|---|---|---|
+| tune0..tune6 | in | static code bits, vdd = 1, vss = 0, tune0 the LSB | gates only |
+| iunit | in | 0.73-0.81 V (the unit gate line) | 20 uA into the pin, the reference of 50 units |
+| idac | out | needs 0.30-0.37 V, held at 0.46 V or more by lwt_bias | (code + 1) x 0.4 uA into the pin: 0.4 uA at code 0, 51.2 uA at code 127 |
+| vdd, vss | supply | 1.62-1.98 V | none, since the DAC is nfet only |
+
+The DAC keeps its vdd pin for the interface and for the layout's guard
+ring.
 
 ## Characterisation (signoff run signoff/filter.toml, this release)
 
@@ -78,4 +132,7 @@ Gm alone (164 uS, make gm-sweep) would put about 14 MHz. The shoulder near
   and vcm 3.2 pF.
 - The misses and their causes are on `signoff/pending`, the review findings
   in `doc/design_review.rst`, and the design failures met on the way in
-  `doc/notes/`.
+  `doc/notes/`. The reasons for each block's sizes are in
+  `doc/notes/lwt_lpf3-ladder.md` and in `doc/notes/lwt_vicore-sizing.md`,
+  `lwt_mult-sizing.md`, `lwt_cmfb-sizing.md`, `lwt_bias-sizing.md` and
+  `lwt_dac7-sizing.md`.
