@@ -7,6 +7,9 @@
 #   make sizing    the sizing scripts (block runs at tt)
 #   make gm-sweep  one cell's Gm at codes 0, 64 and 127 against F I_t/V_cm (R1)
 #   make plots     the datasheet's curves (doc/plots/*.png) from a tt run
+#   make code-sweep  the ac bench at tt over nine codes; fc must rise at every step
+#   make crossings   the shortest benches at the 16 process, supply, temperature
+#                  and passive crossings (outside CI; build/crossings/table.md)
 #
 # signoff (the project's sign-off tool) must be on PATH; only a last line of
 # SIGNOFF PASS is signed off.
@@ -14,7 +17,7 @@
 PYTHON ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: sim test pytest signoff pending sizing gm-sweep plots
+.PHONY: sim test pytest signoff pending sizing gm-sweep plots code-sweep crossings
 
 sim:
 	signoff sim $(CONFIG) ac --corner tt
@@ -42,6 +45,17 @@ gm-sweep:
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# signoff sim exits 1 here because the end-code rows are judged at every code
+# of the sweep; code_sweep.py fails on any point that is missing.
+SWEEP_CODES := 0,1,3,7,15,31,63,64,127
+
+code-sweep:
+	signoff sim $(CONFIG) ac --corner tt --at code=$(SWEEP_CODES) -j 2 --out build/code-sweep || true
+	$(PYTHON) benches/code_sweep.py build/code-sweep --codes $(SWEEP_CODES)
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # one cell of each candidate in sizing/candidates at the four locked corners
 .PHONY: cell-budget
