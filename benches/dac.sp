@@ -1,52 +1,12 @@
-* dac: lwt_bias + lwt_dac7, tune and bias currents into Gm-cell loads at .param code
-*
-* vdd from {vdd}; iref 10 uA pushed into lwt_bias from the vdd rail; the code
-* pins driven from sources through 1 kOhm. Each itune output drives a model
-* of one lwt_gm's itune line (lwt_mult, lwt_cmfb): the nfet diode W=15.7 L=4,
-* on its gate the two fixed sinks W=50 L=4 (nf=2), one more W=15.7 L=4 gate
-* and the nfet leg W=15.7 L=4 into its pfet diode W=31.25 L=0.5. Each ibias
-* output drives a model of one lwt_vicore's bias line: the nfet diode W=4.6
-* L=2, four copies W=4.6 L=2 (one of them the leg) and the two amplifiers'
-* fold sinks, 4 x W=55 L=2 (nf=2). Every pin current goes through a 0 V
-* ammeter into its load; the sinks' drains and the legs sit on bench
-* sources of their own (vod, vld), so idd_bias_ua is the blocks' current.
-*
-* All sources carry a dc value (the operating point) and a ramp from 0 V in
-* 1 us (the transient, from all nodes at 0 V: uic), iref on from t = 0.
-*
-* Figures, operating point:
-*   itune_ua          cell 1's itune current at the code
-*   itune_err_pct     its error against (code+1) x 0.1 uA
-*   itune_spread_pct  (max - min)/mean over the eight cells
-*   ibias_ua          cell 1's ibias current; ibias_spread_pct over the eight
-*   vcm_v             the common-mode reference
-*   idac_ua, idac_v   the DAC current and its pin level
-*   idd_bias_ua       all current from vdd: iref, the blocks and their outputs
-*   itune_pin_v       cell 1's itune pin level
-* Start-up (transient, 4 us; times from vdd reaching 90%, until the last
-* excursion beyond 1% of the operating-point value; 1000 means never within
-* 1% by the end of the run):
-*   settle_bias_us    all 16 pin currents (itune1..8, ibias1..8, through the
-*                     ammeters into the loads)
-*   settle_src_us     all 16 output devices' currents (the drain currents of
-*                     the output cascodes inside lwt_bias: what the blocks
-*                     deliver, without the pin wire's charging current)
-*   settle_cell_us    all 16 load legs (what each cell's copies carry)
-* At code 0 (0.1 uA a pin) the ammeters' transient currents carry charge
-* currents of about 1% that change with the time step and tolerances (the
-* DAC's 0.400 uA read 0.393 or 0.421 uA at 4 us for two settings, with every
-* node voltage at its operating point), and the pins' own wire capacitance
-* carries the cells' slow line charging; settle_src_us reads the devices'
-* own (static) currents and is free of both.
-* Compliance and code sweep:
-*   itune_0v3_pct, itune_1v0_pct  cell 1's current with its pin moved to
-*                     0.3 V and 1.0 V, against its own diode level
-*   idac_ua_c0 ... idac_ua_c127, dnl_63_64_lsb: a short code sweep
+* dac: lwt_bias and lwt_dac7 into models of the cells' bias lines
+
 .param code=127
+
+* cells (signoff drops these copies and supplies its own)
 .include cells/lwt_dac7.spice
 .include cells/lwt_bias.spice
 
-* code bits from the code parameter
+* code bits
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -55,8 +15,12 @@
 .param b5={floor(code/32)-2*floor(code/64)}
 .param b6={floor(code/64)-2*floor(code/128)}
 
+* sources
+* Every source has a dc value for the operating point and a 1 us ramp from 0 V
+* for the start-up transient.
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-* the loads' own supplies: the legs' pfet diodes (vld) and the sinks' drains (vod)
+* The loads' legs and sinks have supplies of their own (vld, vod), so that
+* idd_bias_ua is the blocks' current alone.
 Vld vld 0 dc {vdd} pwl(0 0 1u {vdd})
 Vod vod 0 dc 0.6 pwl(0 0 1u 0.6)
 * the code as a node, for the figures
@@ -65,6 +29,7 @@ Rcode ncode 0 1meg
 Vss vss 0 0
 Iref vdd iref 10u
 
+* code pins
 Vt0 s0 0 dc {vdd*b0} pwl(0 0 1u {vdd*b0})
 Vt1 s1 0 dc {vdd*b1} pwl(0 0 1u {vdd*b1})
 Vt2 s2 0 dc {vdd*b2} pwl(0 0 1u {vdd*b2})
@@ -80,14 +45,15 @@ Rt4 s4 tune4 1k
 Rt5 s5 tune5 1k
 Rt6 s6 tune6 1k
 
+* device under test
 XDAC tune0 tune1 tune2 tune3 tune4 tune5 tune6 iunit idacd vdd vss lwt_dac7
 * ammeter on the DAC output
 Vmd idac idacd 0
 XBIAS iref iunit idac vcm it1 it2 it3 it4 it5 it6 it7 it8
 + ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss lwt_bias
 
-* one lwt_gm's itune line: diode, gates of the fixed sinks and of one more
-* copy, and the leg into its pfet diode (leg current through Vl)
+* load, one lwt_gm's itune line (diode, gates of the two fixed sinks and of
+* one more copy, leg into its pfet diode through Vl, pin current through Vm)
 .subckt load_t in vod vld vss
 Vm in d 0
 XD d d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
@@ -99,8 +65,8 @@ Vl pd pl 0
 XP pd pd vld vld sky130_fd_pr__pfet_01v8 W=31.25 L=0.5 ad=9.1 as=9.1 pd=63 ps=63
 Cw d vss 20f
 .ends load_t
-* one lwt_vicore's ibias line: diode, four copies (the leg through Vl) and
-* the two amplifiers' fold sinks
+* load, one lwt_vicore's ibias line (diode, four copies with the leg through
+* Vl, the two amplifiers' fold sinks)
 .subckt load_b in vod vss
 Vm in d 0
 XD d d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
@@ -134,6 +100,7 @@ XLB6 ib6 vod vss load_b
 XLB7 ib7 vod vss load_b
 XLB8 ib8 vod vss load_b
 
+* analysis
 .control
 save v(vdd) v(ncode) v(it1) v(vcm) v(idac) v(iunit) i(vdd) i(vmd)
 save i(v.xlt1.vm) i(v.xlt2.vm) i(v.xlt3.vm) i(v.xlt4.vm) i(v.xlt5.vm) i(v.xlt6.vm) i(v.xlt7.vm) i(v.xlt8.vm)
@@ -179,8 +146,9 @@ let idac_v = v(idac)
 let idd_bias_ua = -i(vdd)*1e6
 print itune_ua itune_err_pct itune_spread_pct itune_pin_v ibias_ua ibias_spread_pct vcm_v idac_ua idac_v idd_bias_ua
 
-* ---- start-up: operating-point values first (vectors of the op plot,
-* read from the transient's plot by name), then the transient from 0 V
+* start-up
+* The operating-point values are kept as vectors of the op plot, which the
+* transient's plot reads by name.
 set opplot = $curplot
 let vdd90 = 0.9*v(vdd)
 let fpin = vector(16)
@@ -242,8 +210,8 @@ let settle_src_us = vecmax(st_src)*1e6
 let settle_cell_us = vecmax(st_cell)*1e6
 print settle_bias_us settle_src_us settle_cell_us
 
-* ---- compliance: cell 1's itune pin moved from 0.3 V to 1.0 V by the level
-* shift in its load; its current against that at the diode's own level
+* compliance
+* The level shift in cell 1's load moves its itune pin from 0.3 V to 1.0 V.
 dc vsh -0.8 0.8 0.01
 meas dc it1_0 find i(v.xlt1.vm) at=0
 meas dc it1_lo find i(v.xlt1.vm) when v(it1)=0.3
@@ -252,7 +220,7 @@ let itune_0v3_pct = 100*(it1_lo/it1_0 - 1)
 let itune_1v0_pct = 100*(it1_hi/it1_0 - 1)
 print itune_0v3_pct itune_1v0_pct
 
-* short code sweep of the DAC current (same mismatch sample)
+* code sweep of the DAC current (same mismatch sample)
 foreach c 0 1 63 64 127
   alterparam code = $c
   reset

@@ -1,36 +1,15 @@
-* offset: whole filter lwt_lpf3, input-referred offset from the operating point
-*
-* One mismatch sample a run (signoff loads the mismatch models and the
-* seed). Sources as the mixer drives the filter: one per side on the vcm
-* pin through 500 ohm, at 0 V, then +-0.5 mV per side; outputs loaded by
-* the PGA's 1 pF per side; vdd from {vdd}, iref 10 uA from the vdd rail,
-* code pins from sources through 1 kOhm. No transient settling (R7): the
-* offset comes from .op.
-* The deck decides that its operating point converged (op_converged = 1)
-* when all of these hold, and prints op_converged = 0 with the reason
-* otherwise:
-*   - op made a plot (none when every method fails; ngspice's fallback
-*     transient op does make one, which the checks below must pass);
-*   - the supply current lies within 0.1-20 mA and the output common mode
-*     within 50 mV of the vcm pin (a false or stuck solution misses these);
-*   - it is an equilibrium: a 200 ns transient from it moves the
-*     differential output by under 0.05 mV and the common mode by under
-*     1 mV (a solution that only looks converged drifts).
-* Figures, written to offset.txt for the post (measure.offset -> vos_mv):
-*   vod            outp - outn at zero input, V
-*   gain           differential DC gain from the operating points at +1 mV
-*                  and -1 mV differential input
-*   op_converged   1 or 0, as above
-*   vos_mv         vod/gain, mV (post)
+* offset: whole filter, input-referred offset
+
 .param code=127
+
+* ladder
 .include cells/lwt_lpf3.spice
-* its blocks: signoff supplies the cells (lwt_gm with its three block files,
-* lwt_bias, lwt_dac7) and drops these copies
+* cells (signoff drops these copies and supplies its own)
 .include cells/lwt_gm.spice
 .include cells/lwt_bias.spice
 .include cells/lwt_dac7.spice
 
-* code bits from the code parameter: bit k = floor(code/2^k) mod 2
+* code bits
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -39,10 +18,12 @@
 .param b5={floor(code/32)-2*floor(code/64)}
 .param b6={floor(code/64)-2*floor(code/128)}
 
+* sources
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 10u
 
+* code pins
 Vt0 s0 0 {vdd*b0}
 Vt1 s1 0 {vdd*b1}
 Vt2 s2 0 {vdd*b2}
@@ -58,22 +39,25 @@ Rt4 s4 tune4 1k
 Rt5 s5 tune5 1k
 Rt6 s6 tune6 1k
 
-* input: two sources on vcm, 500 ohm per side; the control section sets
-* their dc levels
+* input through the mixer's 500 ohm a side (dc levels set below)
 Vinp sp vcm dc 0
 Vinn sn vcm dc 0
 Rsp sp inp 500
 Rsn sn inn 500
 
+* device under test
 XF inp inn outp outn vcm iref tune0 tune1 tune2 tune3 tune4 tune5 tune6 vdd vss lwt_lpf3
 
-* PGA input, 1 pF per side
+* load (PGA input)
 Clp outp vss 1p
 Cln outn vss 1p
 
+* analysis
 .control
 save v(outp) v(outn) v(vcm) i(vdd)
 * zero input
+* When every method fails, ngspice falls back to a transient op, so the
+* solution is checked below before its offset counts (op_converged).
 op
 strcmp noop $curplot const
 if $noop = 0
@@ -85,12 +69,15 @@ let vocm = (v(outp) + v(outn))/2
 let idd_op_ma = -i(vdd)*1000
 let cm_err_mv = abs(vocm - v(vcm))*1000
 print vod0 vocm cm_err_mv idd_op_ma
+* A false or stuck solution draws a current outside 0.1-20 mA or loses the
+* output common mode.
 let sane = (idd_op_ma gt 0.1) and (idd_op_ma lt 20) and (cm_err_mv lt 50)
 if sane = 0
   echo "offset: op_converged = 0: supply current or output common mode out of range"
 end
 set opplot = $curplot
-* equilibrium check: 200 ns from the operating point
+* equilibrium check
+* A solution that only looks converged drifts in 200 ns from the operating point.
 tran 2n 200n
 let dvod_mv = vecmax(abs(v(outp) - v(outn) - {$opplot}.vod0))*1000
 let dvcm_mv = vecmax(abs((v(outp) + v(outn))/2 - {$opplot}.vocm))*1000

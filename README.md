@@ -75,6 +75,71 @@ Gm/(F I_t/V_cm) 0.97 at full code and 1.38 at code 0 (make gm-sweep); the
 cell's Gm lags 27 deg at 20 MHz (sim core_loop, phase_err_deg). The corner
 figures and the misses are in `doc/datasheet.md` and `signoff/pending`.
 
+## Benches
+
+Each bench in `benches/` is a plain ngspice deck. signoff runs it with the
+corner's models, `{vdd}` and `.param code` (127 unless a row sets another
+code), and judges the figures that the deck and its post line in
+`signoff/filter.toml` print as `name = number`. The whole-filter benches
+drive lwt_lpf3 as the mixer does, from one source per side on the vcm pin
+through 500 ohm, and load each output with the PGA's 1 pF. iref is 10 uA
+from the vdd rail, and the code pins are driven from vdd or 0 V through
+1 kOhm.
+
+| Bench | What it runs | Figure | Unit | Meaning |
+|---|---|---|---|---|
+| ac | whole filter, AC from 10 kHz to 1 GHz, 1 V differential | dc_gain_db | dB | gain of outp - outn at 10 kHz (measure.ac) |
+| | | fc_hz | Hz | -3 dB cutoff against dc_gain_db |
+| | | atten_2fc_db | dB | dc_gain_db less the gain at 2 fc |
+| | | peak_db | dB | highest gain less dc_gain_db |
+| im3 | whole filter, two tones at 8 and 9 MHz of 200 mVpp differential each, transient with a coherent 1 us window after 0.5 us | im3_dbc | dBc | larger IM3 product (7 or 10 MHz) against the weaker fundamental (measure.im3) |
+| | | fund1_dbv, fund2_dbv | dBV | output tones, peak |
+| noise | whole filter, .noise at 2 MHz | vn_2mhz_nv | nV/rtHz | density at 2.000 MHz referred to the differential input at the sources, the two 500 ohm resistors included (4.07 nV/rtHz at 27 C) |
+| offset | whole filter, operating points at zero input and at +1 and -1 mV differential, one mismatch sample a run | vod | V | outp - outn at zero input |
+| | | gain | V/V | differential DC gain from the two operating points at +1 and -1 mV |
+| | | op_converged | 0 or 1 | 1 when the operating point draws 0.1-20 mA, holds the output common mode within 50 mV of vcm, and drifts by less than 0.05 mV (differential) and 1 mV (common mode) in a 200 ns transient |
+| | | vos_mv | mV | vod/gain (measure.offset) |
+| | | vod0, vocm, cm_err_mv, idd_op_ma, dvod_mv, dvcm_mv | V, V, mV, mA, mV, mV | inputs of the op_converged checks |
+| startup | whole filter, 25 us transient from all nodes at 0 V, vdd and code pins ramped in 1 us, iref on from t = 0, zero input | settle_us | us | from vdd at 90 % until both outputs stay within 10 mV of their values at 25 us (measure.settle); the whole run after the 90 % point (24.1 us) if an output ends more than 50 mV from vcm |
+| | | idd_ma | mA | supply current with iref, mean over the last 1 us, printed only if both outputs end within 50 mV of vcm |
+| | | out_cm_err_mv | mV | output common mode less vcm at 25 us, magnitude |
+| | | vcm_v | V | vcm pin at 25 us |
+| function | whole filter from power-up as in startup, three tones at 1, 10 and 150 MHz of 50 mVpp differential each, coherent 1 us window after 3 us | g1_db, g10_db, g150_db | dB | gain at each tone from the source voltages, ahead of the 500 ohm (measure.mask) |
+| | | mask_db | dB | min(1 - abs(g10 - g1), g1 - g150 - 20) |
+| dac | lwt_bias and lwt_dac7 into models of the eight itune lines (lwt_mult, lwt_cmfb) and eight ibias lines (lwt_vicore): operating point, 4 us start-up, compliance sweep, code sweep | itune_ua, ibias_ua | uA | cell 1's itune and ibias currents |
+| | | itune_err_pct | % | itune_ua against (code + 1) x 0.1 uA |
+| | | itune_spread_pct, ibias_spread_pct | % | (max - min)/mean over the eight cells |
+| | | itune_pin_v | V | cell 1's itune pin level |
+| | | vcm_v | V | common-mode reference |
+| | | idac_ua, idac_v | uA, V | DAC current and its pin level |
+| | | idd_bias_ua | uA | current from vdd (iref, the blocks and their outputs); the loads have supplies of their own |
+| | | settle_bias_us | us | from vdd at 90 % until all 16 pin currents stay within 1 % of their operating-point values; 1000 if never within the run |
+| | | settle_src_us | us | the same for the 16 output devices inside lwt_bias; at code 0 the pin ammeters carry charge currents of about 1 %, and this figure is free of them |
+| | | settle_cell_us | us | the same for the 16 load legs |
+| | | itune_0v3_pct, itune_1v0_pct | % | cell 1's itune current with its pin at 0.3 V and 1.0 V, against its value at the diode's own level |
+| | | idac_ua_c0, idac_ua_c1, idac_ua_c63, idac_ua_c64, idac_ua_c127 | uA | DAC current at each code |
+| | | dnl_63_64_lsb | LSB | step from code 63 to 64 against (I(127) - I(0))/127, less one |
+| | | t90, it1_0, it1_lo, it1_hi | s, A | intermediate measures |
+| core_loop | one lwt_gm built from its blocks on node 1's load, both core loops broken at the amplifier outputs, loop gain by double injection, differential and common mode; then Gm with the outputs held at vcm | pm_deg | deg | smaller phase margin of the two modes |
+| | | pm_dm_deg, pm_cm_deg | deg | differential and common-mode margins |
+| | | ugf_hz, ugf_cm_hz | Hz | their unity-gain frequencies |
+| | | phase_err_deg | deg | lag of Gm at 20 MHz against its phase at 100 kHz |
+| | | tail_vsd_v | V | V_SD of the quad's 2 I_t tail |
+| | | amp_out_v | V | core amplifier output, the quad's gate level |
+| cm_loop | each ladder node with its cells, the CMFB sense inputs of the node's cells broken together by one injection source a side | pm_deg | deg | smallest of the three margins |
+| | | pm1_deg, pm2_deg, pm3_deg | deg | margin at nodes 1, 2 and 3 |
+| | | ugf1_hz, ugf2_hz, ugf3_hz | Hz | unity-gain frequency at each node |
+
+Two records run outside CI. `make code-sweep` runs the ac bench at tt at
+codes 0, 1, 3, 7, 15, 31, 63, 64 and 127, prints fc_hz, atten_2fc_db,
+peak_db and dc_gain_db at each code, and fails unless fc rises at every
+step. `make crossings` runs ac, core_loop and cm_loop at both end codes and
+noise at full code at the 16 crossings of ss or ff, 1.62 or 1.98 V, -20 or
+85 C, and passives high or low, in plain ngspice with the kit's corner
+models. It writes build/crossings/table.md, with "failed" where a run or a
+figure failed, and then exits non-zero. `python3 benches/crossings.py
+--case ss,1.62,85,high` runs one crossing.
+
 ## Commands
 
     make sim      # the main job: the filter's AC response (both end codes) and function at tt
