@@ -52,7 +52,7 @@ SWEEP_CODES := 0,1,3,7,15,31,63,64,127
 
 code-sweep:
 	signoff sim $(CONFIG) ac --corner tt --at code=$(SWEEP_CODES) -j 2 --out build/code-sweep || true
-	$(PYTHON) benches/code_sweep.py build/code-sweep --codes $(SWEEP_CODES)
+	$(PYTHON) benches/code_sweep.py build/code-sweep/spec/ac --codes $(SWEEP_CODES)
 
 crossings:
 	$(PYTHON) benches/crossings.py

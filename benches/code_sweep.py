@@ -33,11 +33,11 @@ def read_figures(path):
     return figures
 
 
-def read_sweep(out, codes=CODES):
-    """{code: {figure: value}} from the ac run folders that signoff sim left in OUT."""
+def read_sweep(runs_folder, codes=CODES):
+    """{code: {figure: value}} from the ac run folders in RUNS_FOLDER (signoff sim's spec/ac)."""
     # Find one run folder a code
     runs = {}
-    for folder in sorted((Path(out) / "spec" / "ac").glob("tt_code_*")):
+    for folder in sorted(Path(runs_folder).glob("tt_code_*")):
         match = FOLDER.fullmatch(folder.name)
         if not match:
             raise SweepError(f"{folder}: not a run folder of one code at tt")
@@ -50,7 +50,7 @@ def read_sweep(out, codes=CODES):
     sweep = {}
     for code in codes:
         if code not in runs:
-            raise SweepError(f"code {code}: no run folder in {Path(out) / 'spec' / 'ac'}")
+            raise SweepError(f"code {code}: no run folder in {runs_folder}")
         log = runs[code] / "post.log"
         if not log.is_file():
             raise SweepError(f"code {code}: no post log in {runs[code]} (the run failed)")
@@ -92,14 +92,14 @@ def codes_list(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="code_sweep", description=__doc__.splitlines()[0])
-    parser.add_argument("out", help="the --out folder of signoff sim ... ac --at code=...")
+    parser.add_argument("runs", help="spec/ac in the --out folder of signoff sim ... ac --at code=...")
     parser.add_argument("--codes", type=codes_list, default=list(CODES),
                         help="codes that must be present (default: %(default)s)")
     args = parser.parse_args(argv)
 
-    print(f"code-sweep: reading {len(args.codes)} ac runs in {args.out}", file=sys.stderr)
+    print(f"code-sweep: reading {len(args.codes)} ac runs in {args.runs}", file=sys.stderr)
     try:
-        sweep = read_sweep(args.out, args.codes)
+        sweep = read_sweep(args.runs, args.codes)
         print(table(sweep))
         check_rising(sweep)
     except SweepError as err:
