@@ -214,7 +214,7 @@ def load_candidate(path):
     if set(vcm) != set(CORNERS):
         raise BudgetError(f"{path}: vcm must name exactly {', '.join(CORNERS)}")
     for corner, value in vcm.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1.62:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < spice.CORNERS[corner]["vdd"]:
             raise BudgetError(f"{path}: vcm at {corner} is {value!r}")
     for name, expr in data["probes"].items():
         if not name.isidentifier() or not isinstance(expr, str) or not expr.strip():

@@ -26,9 +26,16 @@ C_PGA = 1e-12                # PGA input, per side (specification)
 C_WIRE = 30e-15              # estimated wire load per ladder node and side
 
 
-def two_port(itune, corner="tt"):
+def two_port(itune, corner="tt", cells=None, vcm_below_vdd=None):
     """Gm, Yo, Yi of one cell against frequency, from an ngspice AC run."""
-    body = spice.cells("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm", "lwt_bias", "lwt_dac7") + f"""
+    blocks = ("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm")
+    if cells:
+        gm_files = "".join(f".include {Path(cells).resolve() / b}.spice\n" for b in blocks)
+    else:
+        gm_files = spice.cells(*blocks)
+    vcm = (f"Vvcm vdd vcm {vcm_below_vdd}" if vcm_below_vdd is not None
+           else "Evcm vcm 0 vcmb 0 1")
+    body = gm_files + spice.cells("lwt_bias", "lwt_dac7") + f"""
 .param ai=1 ao=0
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 10u
@@ -50,7 +57,7 @@ Rb5 b5 0 1k
 Rb6 b6 0 1k
 Rb7 b7 0 1k
 Rb8 b8 0 1k
-Evcm vcm 0 vcmb 0 1
+{vcm}
 Vip inp vcm dc 0 ac {{0.5*ai}}
 Vin inn vcm dc 0 ac {{-0.5*ai}}
 It vdd itune {itune}
@@ -143,13 +150,22 @@ def main():
     ap.add_argument("--fc-min", type=float, default=22e6,
                     help="least full-code cutoff at any corner, Hz")
     ap.add_argument("--iters", type=int, default=400)
+    ap.add_argument("--start", type=float, nargs=3, default=[2.5, 6.0, 2.0],
+                    help="starting node capacitors, pF")
+    ap.add_argument("--cells", help="folder of the lwt_gm block files (default cells/)")
+    ap.add_argument("--vcm-below-vdd", type=float,
+                    help="hold vcm this far below vdd instead of taking lwt_bias's")
+    ap.add_argument("--corners", default=",".join(CORNERS),
+                    help="comma-separated corners to size over")
     args = ap.parse_args()
+    corners = args.corners.split(",")
 
     # measure the cell at each corner, both end codes
     ports = {}
-    for corner in CORNERS:
+    for corner in corners:
         print(f"ladder: two-port of one cell at {corner}", flush=True)
-        ports[corner] = (two_port("12.8u", corner), two_port("0.1u", corner))
+        ports[corner] = tuple(two_port(i, corner, args.cells, args.vcm_below_vdd)
+                              for i in ("12.8u", "0.1u"))
         f, gm, yo, yi = ports[corner][0]
         lf, k30 = f < 2e4, np.argmin(abs(f - 30e6))
         print(f"  full code: Gm {abs(gm[lf][0]) * 1e6:.1f} uS, output"
@@ -160,46 +176,49 @@ def main():
     def corner_caps(c, corner):
         return c * CAP_FACTOR[spice.CORNERS[corner]["cap"]]
 
-    def corner_cost(c, corner):
-        f, gm, yo, yi = ports[corner][0]
-        g = 20 * np.log10(np.abs(response(f, gm, yo, yi, corner_caps(c, corner))))
-        g = g - g[0]
-        fc, _, att, _ = figures(f, 10 ** (g / 20))
-        if not np.isfinite(fc):
-            return 1e6, fc
-        band = (f > 1e6) & (f < 1.5 * fc)
-        target = -10 * np.log10(1 + (f / fc) ** 6)
-        return np.max(np.abs(g - target)[band]) + max(0.0, 18.0 - att), fc
+    def corner_figures(c, corner, code):
+        f, gm, yo, yi = ports[corner][code]
+        h = response(f, gm, yo, yi, corner_caps(c, corner))
+        fc, peak, att, g0 = figures(f, h)
+        g = 20 * np.log10(np.abs(h))
+        flat = abs(np.interp(np.log(10e6), np.log(f), g) - np.interp(np.log(1e6), np.log(f), g))
+        return fc, peak, att, flat
 
     def cost(x):
-        # Butterworth shape about each corner's own cutoff (dB, worst point
-        # from 1 MHz to 1.5 fc), at least 18 dB at twice the cutoff, and the
-        # least cutoff at or above fc_min
+        # the rows with margins: fc at full code at or above fc_min, fc at
+        # code 0 at or below 0.55 MHz, 17 dB at twice the cutoff at both end
+        # codes, at most 1 dB of peaking and 0.7 dB between 1 and 10 MHz
+        # at full code; every corner, the worst counts
         c = np.exp(x) * 1e-12
         if min(c) < 0.05e-12:
             return 1e9
-        worst, fcs = 0.0, {}
-        for corner in CORNERS:
-            v, fcs[corner] = corner_cost(c, corner)
+        worst = 0.0
+        for corner in corners:
+            fc, peak, att, flat = corner_figures(c, corner, 0)
+            fc0, peak0, att0, _ = corner_figures(c, corner, 1)
+            if not (np.isfinite(fc) and np.isfinite(fc0)):
+                return 1e6
+            v = (max(0.0, args.fc_min - fc) / 1e6 + max(0.0, fc0 - 0.55e6) / 1e4
+                 + max(0.0, 17.0 - att) + max(0.0, 17.0 - att0)
+                 + max(0.0, peak - 1.0) + max(0.0, peak0 - 1.0) + max(0.0, flat - 0.7))
             worst = max(worst, v)
-        low = min(fcs.values())
-        return worst + 0.2 * max(0.0, args.fc_min - low) / 1e6
+        return worst
 
     # start from the ideal ladder's ratios and restart around the best
     best = None
     rng = np.random.default_rng(1)
     for trial in range(5):
-        start = np.log([1.2, 3.0, 0.6]) if best is None else best[0] + rng.normal(0, 0.3, 3)
+        start = np.log(args.start) if best is None else best[0] + rng.normal(0, 0.3, 3)
         x, v = nelder_mead(cost, start, 0.3, args.iters)
         if best is None or v < best[1]:
             best = (x, v)
         print(f"ladder: start {trial + 1}, cost {v:.3f}", flush=True)
     c = np.exp(best[0]) * 1e-12
-    print(f"\nladder (cost {best[1]:.2f}: worst shape error in dB over the corners):")
+    print(f"\nladder (cost {best[1]:.2f}: the worst corner's summed misses against the row margins):")
     for k in range(3):
         side = np.sqrt(c[k] / MIM_F_PER_UM2)
         print(f"  node {k + 1}: MIM {c[k] * 1e12:.3f} pF = {side:.1f} x {side:.1f} um")
-    for corner in CORNERS:
+    for corner in corners:
         for name, port in (("full code", ports[corner][0]), ("code 0", ports[corner][1])):
             fc, peak, att, g0 = figures(port[0], response(*port, corner_caps(c, corner)))
             print(f"  predicted at {corner}, {name}: fc {fc / 1e6:.4g} MHz, dc gain {g0:.2f} dB,"
