@@ -191,7 +191,7 @@ def load_candidate(path):
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise BudgetError(f"{path}: {err}") from None
     need = {"files": list, "vcm": (int, float, dict), "itune_unit": (int, float),
-            "ibias": (int, float), "cload": (int, float), "fc_full_tt": (int, float),
+            "ibias": (int, float, dict), "cload": (int, float), "fc_full_tt": (int, float),
             "lag_design_deg": (int, float), "probes": dict}
     for key, kind in need.items():
         if key not in data:
@@ -201,25 +201,37 @@ def load_candidate(path):
     extra = set(data) - set(need)
     if extra:
         raise BudgetError(f"{path}: unknown keys {sorted(extra)}")
-    for key in ("itune_unit", "ibias", "cload", "fc_full_tt"):
+    for key in ("itune_unit", "cload", "fc_full_tt"):
         if not data[key] > 0:
             raise BudgetError(f"{path}: {key} must be positive")
     files = [(path.parent / f).resolve() for f in data["files"]]
     for f in files:
         if not f.is_file():
             raise BudgetError(f"{path}: no file {f}")
-    vcm = data["vcm"]
-    if not isinstance(vcm, dict):
-        vcm = {c: vcm for c in CORNERS}
-    if set(vcm) != set(CORNERS):
-        raise BudgetError(f"{path}: vcm must name exactly {', '.join(CORNERS)}")
+    vcm = per_corner(path, "vcm", data["vcm"])
     for corner, value in vcm.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < spice.CORNERS[corner]["vdd"]:
+        if not 0 < value < spice.CORNERS[corner]["vdd"]:
             raise BudgetError(f"{path}: vcm at {corner} is {value!r}")
+    ibias = per_corner(path, "ibias", data["ibias"])
+    for corner, value in ibias.items():
+        if not value > 0:
+            raise BudgetError(f"{path}: ibias at {corner} is {value!r}")
     for name, expr in data["probes"].items():
         if not name.isidentifier() or not isinstance(expr, str) or not expr.strip():
             raise BudgetError(f"{path}: probe {name!r} = {expr!r}")
-    return dict(data, files=files, vcm=vcm, name=path.parent.name, path=path)
+    return dict(data, files=files, vcm=vcm, ibias=ibias, name=path.parent.name, path=path)
+
+
+def per_corner(path, key, value):
+    """A number, or a table naming every corner, as a table of numbers."""
+    if not isinstance(value, dict):
+        value = {c: value for c in CORNERS}
+    if set(value) != set(CORNERS):
+        raise BudgetError(f"{path}: {key} must name exactly {', '.join(CORNERS)}")
+    for corner, v in value.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise BudgetError(f"{path}: {key} at {corner} is {v!r}")
+    return value
 
 
 def logical_lines(text):
@@ -377,14 +389,14 @@ def _sources(cand, corner, itune):
 Vsrc vsrc 0 {{vdd}}
 Vcm vcm 0 {cand['vcm'][corner]}
 It vsrc itune dc {itune}
-Ib vsrc ibias dc {cand['ibias']}
+Ib vsrc ibias dc {cand['ibias'][corner]}
 """
 
 
 def _held(cand, corner, itune, files):
     """The cell with inputs from ideal sources on vcm (Vd differential) and
     outputs held at vcm; v(id) is the differential held current."""
-    return _includes(files) + _sources(cand, corner, itune) + """Vd vd 0 dc 0 ac 1
+    return _includes(files) + _sources(cand, corner, itune) + f"""Vd vd 0 dc 0 ac 1
 Ep inp vcm vd 0 0.5
 En inn vcm vd 0 -0.5
 X1 inp inn outp outn outp outn vcm itune ibias vdd 0 lwt_gm
@@ -469,10 +481,10 @@ Cln outn 0 {cand['cload']}
         control.append(f"alter it dc={itune(cand, code)}")
         for mode, sign in (("dm", -1), ("cm", 1)):
             control += ["alter vi1 acmag=1", f"alter vi2 acmag={sign}",
-                        "ac dec 40 1e4 5e9", f"wrdata loop{code}{mode}v.txt v(g1)",
+                        "ac dec 20 1e1 5e9", f"wrdata loop{code}{mode}v.txt v(g1)",
                         "alter vi1 acmag=0", "alter vi2 acmag=0",
                         "alter ii1 acmag=1", f"alter ii2 acmag={sign}",
-                        "ac dec 40 1e4 5e9", f"wrdata loop{code}{mode}i.txt i(vi1)",
+                        "ac dec 20 1e1 5e9", f"wrdata loop{code}{mode}i.txt i(vi1)",
                         "alter ii1 acmag=0", "alter ii2 acmag=0"]
     control.append(".endc")
     return body + "\n".join(control) + "\n"

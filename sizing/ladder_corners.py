@@ -49,7 +49,6 @@ Rt5 t5 0 1k
 Rt6 t6 0 1k
 Rt7 t7 0 1k
 Rt8 t8 0 1k
-Rb1 b1 0 1k
 Rb2 b2 0 1k
 Rb3 b3 0 1k
 Rb4 b4 0 1k
@@ -61,8 +60,7 @@ Rb8 b8 0 1k
 Vip inp vcm dc 0 ac {{0.5*ai}}
 Vin inn vcm dc 0 ac {{-0.5*ai}}
 It vdd itune {itune}
-Ib vdd ibias 5u
-X1 inp inn outp outn outp outn vcm itune ibias vdd 0 lwt_gm
+X1 inp inn outp outn outp outn vcm itune b1 vdd 0 lwt_gm
 Vop outp vcm dc 0 ac {{0.5*ao}}
 Von outn vcm dc 0 ac {{-0.5*ao}}
 .control
@@ -150,6 +148,14 @@ def main():
     ap.add_argument("--fc-min", type=float, default=22e6,
                     help="least full-code cutoff at any corner, Hz")
     ap.add_argument("--iters", type=int, default=400)
+    ap.add_argument("--fc-max", type=float, default=32e6,
+                    help="most full-code cutoff at tt, Hz")
+    ap.add_argument("--shape-max", type=float, default=1.5,
+                    help="most distance from the Butterworth shape below the cutoff, dB")
+    ap.add_argument("--peak-max", type=float, default=1.0,
+                    help="most peaking allowed at any corner, dB")
+    ap.add_argument("--caps", type=float, nargs=3,
+                    help="evaluate these node capacitors (pF) instead of sizing them")
     ap.add_argument("--start", type=float, nargs=3, default=[2.5, 6.0, 2.0],
                     help="starting node capacitors, pF")
     ap.add_argument("--cells", help="folder of the lwt_gm block files (default cells/)")
@@ -177,37 +183,45 @@ def main():
         return c * CAP_FACTOR[spice.CORNERS[corner]["cap"]]
 
     def corner_figures(c, corner, code):
+        # code is 0 for full code, 1 for code 0 (the order of ports)
         f, gm, yo, yi = ports[corner][code]
         h = response(f, gm, yo, yi, corner_caps(c, corner))
         fc, peak, att, g0 = figures(f, h)
         g = 20 * np.log10(np.abs(h))
         flat = abs(np.interp(np.log(10e6), np.log(f), g) - np.interp(np.log(1e6), np.log(f), g))
-        return fc, peak, att, flat
+        band = (f > fc / 30) & (f < fc)
+        target = g[0] - 10 * np.log10(1 + (f / fc) ** 6)
+        shape = np.max(np.abs(g - target)[band]) if band.any() else 99.0
+        return fc, peak, att, flat, shape
 
     def cost(x):
-        # the rows with margins: fc at full code at or above fc_min, fc at
-        # code 0 at or below 0.55 MHz, 17 dB at twice the cutoff at both end
-        # codes, at most 1 dB of peaking and 0.7 dB between 1 and 10 MHz
-        # at full code; every corner, the worst counts
+        # the rows with margins, every corner, the worst counts: the full-code
+        # cutoff at or above fc_min (and at tt at or below fc_max), code 0 at
+        # or below 0.55 MHz, 17 dB at twice the cutoff at both end codes, at
+        # most --peak-max of peaking, 0.7 dB between 1 and 10 MHz at full
+        # code, and within --shape-max of the Butterworth shape below the cutoff
         c = np.exp(x) * 1e-12
         if min(c) < 0.05e-12:
             return 1e9
         worst = 0.0
         for corner in corners:
-            fc, peak, att, flat = corner_figures(c, corner, 0)
-            fc0, peak0, att0, _ = corner_figures(c, corner, 1)
+            fc, peak, att, flat, shape = corner_figures(c, corner, 0)
+            fc0, peak0, att0, _, shape0 = corner_figures(c, corner, 1)
             if not (np.isfinite(fc) and np.isfinite(fc0)):
                 return 1e6
             v = (max(0.0, args.fc_min - fc) / 1e6 + max(0.0, fc0 - 0.55e6) / 1e4
+                 + (max(0.0, fc - args.fc_max) / 1e6 if corner == "tt" else 0.0)
                  + max(0.0, 17.0 - att) + max(0.0, 17.0 - att0)
-                 + max(0.0, peak - 1.0) + max(0.0, peak0 - 1.0) + max(0.0, flat - 0.7))
+                 + max(0.0, peak - args.peak_max) + max(0.0, peak0 - args.peak_max)
+                 + max(0.0, flat - 0.7) + max(0.0, shape - args.shape_max)
+                 + max(0.0, shape0 - args.shape_max))
             worst = max(worst, v)
         return worst
 
     # start from the ideal ladder's ratios and restart around the best
-    best = None
+    best = (np.log(args.caps), cost(np.log(args.caps))) if args.caps else None
     rng = np.random.default_rng(1)
-    for trial in range(5):
+    for trial in range(0 if args.caps else 5):
         start = np.log(args.start) if best is None else best[0] + rng.normal(0, 0.3, 3)
         x, v = nelder_mead(cost, start, 0.3, args.iters)
         if best is None or v < best[1]:

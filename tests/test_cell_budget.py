@@ -203,12 +203,26 @@ def test_candidate_loads():
     assert cand["vcm"] == {c: 0.25 for c in cb.CORNERS}
     assert cand["files"] == [CASES / "tiny.spice"]
     assert cand["probes"] == {"amp_out_v": "v(x1.g1)"}
+    assert cand["ibias"] == {c: 5e-6 for c in cb.CORNERS}
+
+
+def test_candidate_ibias_per_corner(tmp_path):
+    (tmp_path / "tiny.spice").write_text((CASES / "tiny.spice").read_text())
+    table = "{tt = 5e-6, slow_cold = 3.5e-6, slow_hot = 3.8e-6, fast_hot = 7.5e-6}"
+    path = tmp_path / "candidate.toml"
+    path.write_text((CASES / "candidate.toml").read_text().replace("ibias = 5e-6", f"ibias = {table}"))
+    cand = cb.load_candidate(path)
+    assert cand["ibias"] == {"tt": 5e-6, "slow_cold": 3.5e-6, "slow_hot": 3.8e-6, "fast_hot": 7.5e-6}
+    assert cand["ibias"]["slow_cold"] != cand["ibias"]["fast_hot"]
 
 
 @pytest.mark.parametrize("edit, words", [
     (lambda t: t.replace("ibias = 5e-6\n", ""), "no ibias"),
     (lambda t: t.replace("vcm = 0.25", "vcm = {tt = 0.25}"), "vcm must name"),
     (lambda t: t.replace("vcm = 0.25", "vcm = 2.5"), "vcm at"),
+    (lambda t: t.replace("ibias = 5e-6", "ibias = {tt = 5e-6}"), "ibias must name"),
+    (lambda t: t.replace("ibias = 5e-6", "ibias = -5e-6"), "ibias at"),
+    (lambda t: t.replace("ibias = 5e-6", "ibias = '5u'"), "ibias is str"),
     (lambda t: t.replace("tiny.spice", "none.spice"), "no file"),
     (lambda t: t.replace("cload = 2e-12", "cload = -2e-12"), "positive"),
     (lambda t: t.replace("cload = 2e-12", "cload = '2p'"), "cload is str"),

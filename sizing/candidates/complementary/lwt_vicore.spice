@@ -1,50 +1,74 @@
-* lwt_vicore V-I core
+* lwt_vicore feedback V-I core
 
 .subckt lwt_vicore inp inn x1 x2 g1 g2 ibias vbn vbp vcas vdd vss
 
-* triode pair, sources joined, wells on the sources
-XM13 x1 vss t t sky130_fd_pr__pfet_01v8_lvt W=15 L=1.5 nf=2 ad=2.175 as=4.35 pd=15.75 ps=31.5
-XM14 x2 vss t t sky130_fd_pr__pfet_01v8_lvt W=15 L=1.5 nf=2 ad=2.175 as=4.35 pd=15.75 ps=31.5
+* triode pair, sources joined at t
+* lvt pfets, gates at vss, wells on t: no body effect, Vov 0.9-1.3 V
+* W/L 10: V_DS 0.13 V at I1 = 102 uA (tt) [sizing: triode]
+XM13 x1 vss t t sky130_fd_pr__pfet_01v8_lvt W=20 L=1.5 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XM14 x2 vss t t sky130_fd_pr__pfet_01v8_lvt W=20 L=1.5 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 
 * tail 2 I1
-XRT vdd t vss sky130_fd_pr__res_high_po W=2 L=5
-XCT vss t vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=1 as=1 pd=4 ps=4
+* The tail is a current source, so the pair's sum is constant and its V_DS
+* follows the replica bias (proportional to temperature).
+* 25 x the 5 uA pfet line, about 130 uA
+XMT t vpb vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=8 ad=51 as=58 pd=400 ps=470
+* resistive share, about 80 uA: the core's common-mode loop at code 0
+XRT vdd t vss sky130_fd_pr__res_high_po W=2 L=40
+* common-mode branch: t follows the X nodes in common mode only, and this
+* R-C gives them a conductance above 12 MHz, where the common-mode loop of
+* the core crosses at full code; 13 pF nfet gate capacitor
+XRC t tc vss sky130_fd_pr__res_high_po W=2 L=6
+XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=80 L=20 nf=1 ad=23 as=23 pd=161 ps=161
 
-* amplifiers
+* amplifiers, biased from the I_t lines
 XA1 x1 inp g1 vbn vbp vcn vcp vdd vss lwt_vicore_amp
 XA2 x2 inn g2 vbn vbp vcn vcp vdd vss lwt_vicore_amp
 
-* cascode gates from ibias
+* bias lines from ibias
+* nfet diode, 5 uA at tt (the replica current of lwt_bias)
 XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* vcas: two stacked nfet diodes at the cascodes' density, 10 uA
+* pfet line vpb for the tail and the cascode gates
+XB6 vpb ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XB5 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* vcas: two stacked diodes at the quad cascodes' density, 10 uA
 XB1 vcas vpb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XB2 vcas vcas vc1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* vcp: pfet cascode gate, narrow pfet diode far below vdd
-XB3 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XB4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=2 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
-* vcn: nfet cascode gate, narrow nfet diode fed from a pfet copy
-XB5 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XB6 vpb ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* vcp: the amplifiers' pfet cascode gate, from a copy of I_t/8
+* The diode XB4B has the cascodes' density at every code, so the fold nodes
+* sit at vdd less the drop of XB4A (W/L an eighth), whatever the code; a
+* fixed gate let the fold nodes fall onto the input pair at code 0, fast_hot.
+XB3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
+XB4A vp1 vcp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
+* vcn: narrow nfet diode, the amplifiers' nfet cascode gate
 XB7 vcn vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XB8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* estimated wire loads
+Cwx1 x1 vss 5f
+Cwx2 x2 vss 5f
+Cwt t vss 10f
+Cwb ibias vss 10f
 .ends lwt_vicore
 
 .subckt lwt_vicore_amp vp vm out vbn vbp vcn vcp vdd vss
-* tail 50 uA, 3.9 x the itune diode
+* tail, 3.9 x the itune diode: 50 uA at full code
 XT ts vbn vss vss sky130_fd_pr__nfet_01v8 W=46.9 L=0.5 nf=4 ad=6.8 as=8.5 pd=54 ps=68
-* input pair, nfet for the high input common mode and the low slope
-XI1 f1 vp ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.36 as=5.28 pd=26.4 ps=38.4
-XI2 f2 vm ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.36 as=5.28 pd=26.4 ps=38.4
-* fold sources 37.5 uA, 2.93 x the pfet line
-XS1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=23 ps=46
-XS2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+* input pair, nfet: low mismatch slope at the high input common mode
+* 48 um2 each: 0.7 mV for the pair [sizing: amplifier]
+XI1 f1 vp ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
+XI2 f2 vm ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
+* fold sources, 2.93 x the pfet line: the pair's 25 uA and 12.5 uA more
+XS1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
+XS2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
 * pfet cascodes
 XN1 od vcp f1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 XN2 out vcp f2 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
-* nfet cascode mirror load
-XP1 p1 od vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XP2 p2 od vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* nfet cascode mirror; X is on its diode side, so the output rises with X
+XP1 p1 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8 ps=8
+XP2 p2 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8 ps=8
 XQ1 od vcn p1 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XQ2 out vcn p2 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 .ends lwt_vicore_amp
