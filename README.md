@@ -10,10 +10,19 @@ Gm = F I_tune / V_cm (the technique of "A Wide Tuning Range Gm-C Filter for
 Multi-Mode CMOS Direct-Conversion Wireless Receivers", Lo, Hung and Ismail,
 IEEE Journal of Solid-State Circuits, 2009, Sections II-III).
 
-This release is the first cut: every block as transistors (schematic), the
-whole filter tuning at the typical corner, every bench of the locked rows in
-place. Corners, mismatch and the drawn transconductor are the next work;
-what is not met or not built is listed in `signoff/pending`.
+This release is the first cut, with every block as transistors (schematic)
+and every bench of the locked rows in place, judged at the four locked
+corners (tt, slow_cold, slow_hot and fast_hot). It adds three records that
+run outside CI: `make cell-budget` judges one cell of each candidate
+transconductor against the cell budgets at the four corners,
+`make code-sweep` follows the cutoff over nine codes at tt, and
+`make crossings` runs the shortest benches at the 16 crossings of process,
+supply, temperature and passives. The first cut and three redesigned
+transconductors are compared in `doc/notes/cell-candidates.md`. The
+redesigned transconductor is not yet in the filter, and the filter still
+misses rows at the corners. The drawn transconductor and the Verilog-A
+model are not built yet. What is not met or not built is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -46,34 +55,56 @@ measurement code: -3 dB, coherent IM3, mask, offset, settling), `tests/`
 `doc/` (datasheet, the review table `doc/design_review.rst`, notes on design
 failures, plots).
 
-## Results at the typical corner (schematic)
+## Results at the four locked corners (schematic)
 
-Every figure below comes from the schematic (no layout is drawn yet) at tt
-(1.8 V, 27 C). "run" is the command that made it; `signoff run` is
-`signoff run signoff/filter.toml` of this release, `sim BENCH` is
-`signoff sim signoff/filter.toml BENCH --corner tt`.
+Every figure below comes from the schematic (no layout is drawn yet), from
+`signoff run signoff/filter.toml` of this release. The corners are tt
+(1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and MIM high),
+slow_hot (ss, 1.62 V, 85 C, resistors and MIM high) and fast_hot (ff,
+1.98 V, 85 C, resistors and MIM low). A figure in bold misses its limit,
+and "-" marks a corner at which the row is not judged. The rows that are
+not met are listed with their reasons in `signoff/pending`.
 
-| row (locked limit) | tt figure | run | status at tt |
-|---|---|---|---|
-| fc at code 0 (<= 650 kHz) | 220 kHz | signoff run (ac) | met |
-| fc at full code (>= 20 MHz) | 27.6 MHz | signoff run (ac) | met |
-| gain at 2 fc below dc (>= 15 dB) | 19.7 dB (code 0), 17.8 dB (code 127) | signoff run (ac) | met |
-| IM3, 8 + 9 MHz, 200 mVpp each (<= -35 dBc) | -39.0 dBc | signoff run (im3) | met at tt; missed at fast_hot |
-| noise at 2 MHz, full code (<= 60 nV/rtHz) | 87.5 nV/rtHz | signoff run (noise) | missed |
-| offset sigma, 30 samples (<= 5 mV) | 5.87 mV (code 0), 5.94 mV (code 127) | signoff run (offset) | missed |
-| supply current, full code (<= 6 mA) | 5.76 mA | signoff run (startup) | met |
-| function mask, tt (>= 0 dB) | 0.98 dB | signoff run (function) | met |
-| start-up settling (<= 20 us) | 14.2 us (code 0), 0.79 us (code 127) | signoff run (startup) | met |
-| common-mode loop margin (>= 45 deg) | 48.6 deg (code 0), 76.3 deg (code 127) | signoff run (cm_loop) | met |
-| core loop margin, both loops (>= 45 deg) | 47.3 deg (code 0), 53.9 deg (code 127) | signoff run (core_loop) | met |
-| core loop margin, common mode (project row, >= 45 deg) | 82.8 deg (code 0), 79.4 deg (code 127) | signoff run (core_loop) | met |
-| model's cutoff against the transistors (<= 5 %) | not built | - | pending |
+| row | tt | slow_cold | slow_hot | fast_hot | limit | status |
+|---|---|---|---|---|---|---|
+| fc at code 0, kHz | 220 | 190 | 162 | 315 | <= 650 | met |
+| fc at code 127, MHz | 27.6 | 21.6 | **11.8** | 31.2 | >= 20 | missed |
+| fc at code 127, stretch, MHz | 27.6 | **21.6** | **11.8** | 31.2 | >= 25 | missed (stretch) |
+| gain at 2 fc below dc, code 0, dB | 19.7 | 19.4 | 19.2 | 20.7 | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 17.8 | 19.8 | **7.6** | 28.6 | >= 15 | missed |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -39.0 | **-32.5** | -44.7 | **-29.5** | <= -35 | missed |
+| IM3, stretch, dBc | **-39.0** | **-32.5** | **-44.7** | **-29.5** | <= -45 | missed (stretch) |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | **87.5** | **87.4** | **114.3** | **90.8** | <= 60 | missed |
+| offset sigma, 30 samples, code 0, mV | **5.87** | - | - | - | <= 5 | missed |
+| offset sigma, 30 samples, code 127, mV | **5.94** | - | - | - | <= 5 | missed |
+| supply current, code 127, mA | 5.76 | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.98 | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.98 | 0.75 | **-1.08** | **-0.40** | >= 0 | missed |
+| start-up settling, code 0, us | 14.2 | 19.2 | 12.7 | 10.6 | <= 20 | met |
+| start-up settling, code 127, us | 0.79 | 1.06 | 0.91 | 0.59 | <= 20 | met |
+| common-mode loop margin, worst node, code 0, deg | 48.6 | 50.2 | 47.8 | 48.9 | >= 45 | met |
+| common-mode loop margin, worst node, code 127, deg | 76.3 | 86.6 | 79.1 | 72.4 | >= 45 | met |
+| core loop margin, both loops, code 0, deg | 47.3 | 51.8 | **38.8** | 53.0 | >= 45 | missed |
+| core loop margin, both loops, code 127, deg | 53.9 | 60.6 | 45.6 | 58.3 | >= 45 | met |
+| core loop margin, common mode (project row), code 0, deg | 82.8 | 91.9 | 80.4 | 74.0 | >= 45 | met |
+| core loop margin, common mode (project row), code 127, deg | 79.4 | 91.1 | 77.2 | 71.9 | >= 45 | met |
+| DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
+| model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
 
-Other figures at tt: dc gain -1.8 dB (code 0) and -2.4 dB (code 127), peak
-0.04 and 0 dB (sim ac); the cell's Gm 317 uS at full code, 4.0 uS at code 0,
-Gm/(F I_t/V_cm) 0.97 at full code and 1.38 at code 0 (make gm-sweep); the
-cell's Gm lags 27 deg at 20 MHz (sim core_loop, phase_err_deg). The corner
-figures and the misses are in `doc/datasheet.md` and `signoff/pending`.
+The gain at twice the cutoff (atten_2fc) and the core loop margin
+(core_loop_pm) are each one locked row over both end codes, and each is
+missed because one code misses at slow_hot. The stretch rows are printed
+and do not fail a run.
+
+Other figures from the same run: the dc gain is -1.8 dB (code 0) and
+-2.4 dB (code 127) at tt, and -1.9 and -2.4 dB at slow_hot. The response
+peaks 0.04 dB (code 0) and 0 dB (code 127) at tt and 8.9 dB at fast_hot,
+code 127. The cell's Gm lags 27 deg at 20 MHz at tt and 25.6 deg at
+slow_hot (core_loop, phase_err_deg). Two records at tt give the rest. The
+cell's Gm is 317 uS at full code and 4.0 uS at code 0, with Gm/(F I_t/V_cm)
+0.97 at full code and 1.38 at code 0 (make gm-sweep). At code 64 fc is
+9.15 MHz with 15.99 dB at twice the cutoff (make code-sweep). The datasheet,
+`doc/datasheet.md`, gives the figures by corner.
 
 ## Benches
 
@@ -146,7 +177,10 @@ figure failed, and then exits non-zero. `python3 benches/crossings.py
     make test     # the tests: pytest, then signoff run on the whole configuration, then the pending list
 
 `make sizing` reruns the sizing scripts, `make gm-sweep` the one-cell Gm
-sweep (R1), `make plots` the datasheet's curves.
+sweep, `make plots` the datasheet's curves. `make cell-budget` runs one
+cell of each candidate in `sizing/candidates/` at the four locked corners
+(sizing/cell_budget.py), and `make code-sweep` and `make crossings` are the
+two records described under Benches.
 
 ## Tools
 
