@@ -5,9 +5,10 @@
 #   make test      what CI runs: pytest, then signoff run on the whole
 #                  configuration, then the pending list
 #   make sizing    the sizing scripts (block runs at tt)
-#   make gm-sweep  one cell's Gm at codes 0, 64 and 127 against F I_t/V_cm (R1)
+#   make gm-sweep  one cell's Gm at codes 0, 64 and 127 against F I_t/V_cm
 #   make plots     the datasheet's curves (doc/plots/*.png) from a tt run
 #   make code-sweep  the ac bench at tt over nine codes; fc must rise at every step
+#   make cell-budget the one-cell budget of every candidate in sizing/candidates/
 #   make crossings   the shortest benches at the 16 process, supply, temperature
 #                  and passive crossings (outside CI; build/crossings/table.md)
 #

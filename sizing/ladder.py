@@ -16,7 +16,7 @@ Run: python3 sizing/ladder.py   (make sizing)
 3. Choose C1..C3 and the lead resistors so that the full-code response is
    closest to a third-order Butterworth at the target cutoff (least worst
    dB error from 1 MHz to 1.5 fc, with at least 18 dB at twice the target). The cell's core loop gives Gm(jw) an
-   excess phase of about 30 deg at 30 MHz (docs/notes/core-loop-speed.md):
+   excess phase of about 30 deg at 30 MHz (doc/notes/core-loop-speed.md):
    with it, a terminating cell acts as a negative capacitance of about
    Gm tau at its node and the gyrator gets a negative series resistance,
    so the chosen values are not those of the ideal ladder (Cu, 2 Cu, Cu).

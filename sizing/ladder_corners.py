@@ -30,12 +30,18 @@ def two_port(itune, corner="tt", cells=None, vcm_below_vdd=None):
     """Gm, Yo, Yi of one cell against frequency, from an ngspice AC run."""
     blocks = ("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm")
     if cells:
-        gm_files = "".join(f".include {Path(cells).resolve() / b}.spice\n" for b in blocks)
+        folder = Path(cells).resolve()
+        gm_files = "".join(f".include {folder / b}.spice\n" for b in blocks)
+        # a candidate may bring its own bias block
+        if (folder / "lwt_bias.spice").is_file():
+            gm_files += f".include {folder / 'lwt_bias.spice'}\n" + spice.cells("lwt_dac7")
+        else:
+            gm_files += spice.cells("lwt_bias", "lwt_dac7")
     else:
-        gm_files = spice.cells(*blocks)
+        gm_files = spice.cells(*blocks, "lwt_bias", "lwt_dac7")
     vcm = (f"Vvcm vdd vcm {vcm_below_vdd}" if vcm_below_vdd is not None
            else "Evcm vcm 0 vcmb 0 1")
-    body = gm_files + spice.cells("lwt_bias", "lwt_dac7") + f"""
+    body = gm_files + f"""
 .param ai=1 ao=0
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 10u
@@ -158,7 +164,7 @@ def main():
                     help="evaluate these node capacitors (pF) instead of sizing them")
     ap.add_argument("--start", type=float, nargs=3, default=[2.5, 6.0, 2.0],
                     help="starting node capacitors, pF")
-    ap.add_argument("--cells", help="folder of the lwt_gm block files (default cells/)")
+    ap.add_argument("--cells", help="folder of the lwt_gm block files, and of lwt_bias if it has one (default cells/)")
     ap.add_argument("--vcm-below-vdd", type=float,
                     help="hold vcm this far below vdd instead of taking lwt_bias's")
     ap.add_argument("--corners", default=",".join(CORNERS),

@@ -1,0 +1,107 @@
+# Transconductor candidates
+
+The filter in this release still uses the first-cut lwt_gm. Four cells were
+compared on the cell budgets before the filter is rebuilt, and none of them
+is yet good enough at all four locked corners to replace it. Candidate C is
+the direction for the rebuild. Its noise, offset, IM3 and loop margins meet
+or approach the cell budgets, while its excess phase and Gm still move too
+much over the corners for a lead-free ladder.
+
+All figures below come from `make cell-budget` (sizing/cell_budget.py on
+each sizing/candidates/*/candidate.toml). Each is one cell on the schematic
+in ngspice with ideal bias currents, inputs and outputs held on the
+candidate's vcm. Noise is input-referred at 2 MHz and full code. Offset is
+the sigma of 20 fixed mismatch seeds at tt. IM3 is computed from the fitted
+a3/a1 for two tones of 0.1 V peak. The lag is the phase of Gm(jw) at each
+corner's own full-code cutoff, scaled from the candidate's tt cutoff by its
+Gm and the MIM corner.
+
+## The candidates
+
+| candidate | what changes |
+|---|---|
+| first_cut | the released cell: pfet quad of 600 um2 a device, triode pair at V_X = vcm = 0.25 V, folded-cascode core amplifiers |
+| amp_change (A) | the first cut with simple pfet-pair core amplifiers (nfet mirror load, 40 uA tail, wells at vdd) |
+| constant_sum (B) | pfet quad of 1000 um2, triode pair with a tail current source, ladder common mode 0.45 V, lvt core amplifier pairs, sinks in strong inversion |
+| complementary (C) | nfet quad of 200 um2 (a third of the mismatch slope), lvt pfet triode pair with a tail from a triode replica in lwt_bias, ladder common mode vdd - 0.45 V, nfet core amplifiers biased from I_t, an R-C branch on the triode tail node, and cross-coupled capacitors from each input to the other side's quad gates |
+
+## Figures, tt / slow_cold / slow_hot / fast_hot
+
+| figure | first_cut | A | B | C |
+|---|---|---|---|---|
+| noise, nV/rtHz (one cell) | 55 / 55 / 68 / 53 | 56 / 55 / 68 / 56 | 50 / 52 / 66 / 51 | 35 / 39 / 46 / 38 |
+| offset sigma at tt, codes 0 and 127, mV (one cell) | 4.7, 4.8 | 5.2, 5.1 | 4.0, 3.3 | 3.0, 2.2 |
+| IM3, dBc | -49 / -50 / -49 / -50 | -49 / -54 / -49 / -53 | -63 / -59 / -57 / -68 | -72 / -55 / -58 / -54 |
+| Gm at code 127, uS | 310 / 279 / 266 / 360 | 311 / 281 / 268 / 349 | 380 / 327 / 262 / 397 | 748 / 603 / 551 / 748 |
+| lag at fc_full, deg | 38 / 39 / 29 / 64 | 39 / 37 / 30 / 58 | 85 / 67 / 45 / 105 | 12 / -2 / 1 / 20 |
+| least core-loop margin, differential, deg | 41 | 53 | 43 | 57 |
+| least core-loop margin, common mode, deg | 70 | 79 | -33 | 51 |
+| cell current at code 127, uA | 690 / 710 / 637 / 653 | 536 / 550 / 482 / 510 | 727 / 731 / 709 / 723 | 569 / 466 / 549 / 679 |
+
+The filter's input noise is about 1.6 times one cell's (87.5 nV/rtHz
+against 55 for the first cut at tt), so the filter's 60 nV/rtHz needs a
+cell at about 37 and the plan's 51 at tt a cell at about 32.
+
+## What each candidate showed
+
+A keeps the first cut's noise, because the output sinks at 0.25 V carry
+44 % of it, and its lag still does not follow fc over the corners. It
+saves 154 uA a cell and raises the core loop's margins.
+
+B moves the ladder's common mode to 0.45 V, which lets the sinks run in
+strong inversion, and removes the square term from the quad's divisor
+(IM3 -57 to -68 dBc). Its tail current source leaves the X nodes with no
+DC path in common mode, so the core's common-mode loop is two integrators
+(margin -33 to -7 deg). Its 1000 um2 pfet quad loads the core amplifiers so
+heavily that the differential crossover is 18-23 MHz, which gives 45-105
+deg of lag at the cutoff.
+
+C answers both. The nfet quad needs a third of the area for the same offset,
+so the core loop crosses at 50-70 MHz with 200 um2 devices. The R-C branch
+on the tail node gives the X nodes a conductance in common mode only, and a
+small resistive share of the tail gives the loop a DC path at code 0. The
+cross-coupled capacitors (1.5 pF MIM) put the quad's gate signal in place
+at high frequency, which cancels most of the core loop's lag. Noise falls
+to 35-46 nV/rtHz, offset to 3.0 and 2.2 mV and IM3 to -54 dBc or better,
+with every core-loop margin at 50 deg or more.
+
+## Why C is not in the filter yet
+
+The capacitors cancel the lag only where gm1/g_t, the quad's gm over the
+triode's conductance, has its tt value. In C it moves from 2.5 at fast_hot
+to 4.6 at slow_cold, because the triode's V_DS does not follow U_T. Over
+the corners the lag therefore spreads from -2 to +20 deg, and Gm from 551
+to 748 uS. `python3 sizing/ladder_corners.py --cells sizing/candidates/complementary
+--fc-min 22e6 --fc-max 32e6 --peak-max 3 --shape-max 3` sized the node
+capacitors from C's measured two-port at the four corners against the rows
+with margin. Its best set (0.87, 6.64 and 5.33 pF a side, evaluated again
+with `--caps 0.873 6.642 5.333`) left slow_cold at 15 MHz and 14.6 dB at
+twice the cutoff, and fast_hot with 5.8 dB of peaking. These figures come
+from the model of the ladder with the measured cell, not from a filter
+run. A filter built from it would lose rows that the first
+cut meets at slow_cold, so it was not built.
+
+The next step is in the bias, not the cell. A replica finger of the triode
+device must be held by an amplifier at a V_DS proportional to temperature,
+with the triode pair's own V_SG, and its current must set the triode tail.
+The replica built here, a beta multiplier whose resistor is a triode
+device, did not track. Its pair left weak inversion at some corners, its
+narrow replica did not match the wide triode fingers, and the resistive tail
+share added current that does not follow the replica.
+
+## Failures met while building C, with their fixes
+
+- The core's common-mode loop had no DC path with a current-source tail and
+  crossed as two integrators. The fix is an R-C branch on the tail node for
+  full code and a small resistive share of the tail for code 0.
+- At code 0 and fast_hot the amplifiers' fold nodes fell onto the input
+  pair (V_DS 27 mV), because the pfet cascode gate was fixed while the
+  cascodes' current fell 128 times. The cascode gate now comes from a diode
+  stack fed by a copy of I_t.
+- With a fixed share of current in the amplifier tail larger than the fixed
+  share in each fold source, the cell had a second operating point at code 0
+  (X at vdd, quad gates near vss). Each fold source must carry at least the
+  whole tail current.
+- A resistor from the tail node to a reference tap of the vcm divider took
+  the cells' current into the divider and moved vcm by 60 mV for one cell.
+  That reference was dropped.
