@@ -84,10 +84,24 @@ cut meets at slow_cold, so it was not built.
 The next step is in the bias, not the cell. A replica finger of the triode
 device must be held by an amplifier at a V_DS proportional to temperature,
 with the triode pair's own V_SG, and its current must set the triode tail.
-The replica built here, a beta multiplier whose resistor is a triode
-device, did not track. Its pair left weak inversion at some corners, its
-narrow replica did not match the wide triode fingers, and the resistive tail
-share added current that does not follow the replica.
+The replica in C's lwt_bias.spice, a beta multiplier whose resistor is a
+triode device, did not track. Its pair left weak inversion at some corners,
+its narrow replica did not match the wide triode fingers, and the resistive
+tail share added current that does not follow the replica.
+
+A second replica, lwt_bias_replica_amp.spice in the same folder, holds one
+2 um finger with an amplifier (nfet pair behind matched nfet followers) at
+the drop of three segments of the vcm chain, with the triode pair's V_SG.
+With the cell's triode pair drawn as ten 2 um fingers it held the replica
+within 6-10 mV of its reference at all four corners, and the cell's V_DS
+followed at 1.04-1.12 times the replica's (one cell with this bias block,
+ngspice op, schematic). Because that reference comes from a resistor, V_DS
+rose at the slow corners (0.157 and 0.179 V against 0.142 at tt), and Gm
+fell to 495 and 476 uS against 639 uS at tt and 730 at fast_hot. The
+reference must be proportional to temperature and free of the resistor's
+corner. An attempt with a beta multiplier without cascodes gave 0.18-0.37 V
+instead of the 0.135 V designed, far from proportional to temperature, and
+was dropped.
 
 ## Failures met while building C, with their fixes
 
