@@ -41,11 +41,12 @@ XMBR rs rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.5 ad=0.58 as=0.58 pd=4.58
 * pass device and the current master q
 XMBP rs ro q vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMBQ q q vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* matched nfet followers take rs and rv3 down to where the amplifier works
-XMF1 vdd rs rsd vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF1B rsd iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF2 vdd rv3 rvd vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF2B rvd iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* followers at current densities 64 apart: the loop holds vdd - rs at
+* n U_T ln 64, proportional to temperature
+XMF1 vdd rs rsd vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=4 ad=10 as=12 pd=70 ps=80
+XMF1B rsd iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2 vdd vdd rvd vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF2B rvd iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * amplifier: nfet pair, rs on the mirror's diode side, so ro rises with rs
 XMO1 oa rsd ot vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMO2 ro rvd ot vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6

@@ -90,18 +90,26 @@ its narrow replica did not match the wide triode fingers, and the resistive
 tail share added current that does not follow the replica.
 
 A second replica, lwt_bias_replica_amp.spice in the same folder, holds one
-2 um finger with an amplifier (nfet pair behind matched nfet followers) at
-the drop of three segments of the vcm chain, with the triode pair's V_SG.
-With the cell's triode pair drawn as ten 2 um fingers it held the replica
-within 6-10 mV of its reference at all four corners, and the cell's V_DS
-followed at 1.04-1.12 times the replica's (one cell with this bias block,
-ngspice op, schematic). Because that reference comes from a resistor, V_DS
-rose at the slow corners (0.157 and 0.179 V against 0.142 at tt), and Gm
-fell to 495 and 476 uS against 639 uS at tt and 730 at fast_hot. The
-reference must be proportional to temperature and free of the resistor's
-corner. An attempt with a beta multiplier without cascodes gave 0.18-0.37 V
-instead of the 0.135 V designed, far from proportional to temperature, and
-was dropped.
+2 um finger of the triode device with an amplifier, at the triode pair's
+V_SG. The amplifier's inputs are two nfet followers at current densities
+64 apart, so the loop holds the replica's V_SD at n U_T ln 64. One cell
+with this bias block (ngspice operating point, schematic, C's other files
+as committed) read these figures:
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| replica V_SD, V | 0.139 | 0.119 | 0.167 | 0.165 |
+| cell's triode V_DS, V | 0.137 | 0.135 | 0.175 | 0.157 |
+| gm1/g_t | 3.28 | 4.01 | 4.01 | 2.63 |
+| Gm at code 127, uS | 667 | 581 | 495 | 799 |
+
+The replica now follows temperature as intended. The cell does not yet
+follow the replica. Its resistive tail share and the triode's smaller
+overdrive at slow_cold lift V_DS there, and at fast_hot the larger tail
+current moves the quad toward moderate inversion. That is where the next
+attempt starts. An earlier version of this block took its reference from
+three segments of the vcm chain. It held the replica within 6-10 mV but
+carried the resistor's corner, so Gm fell by a quarter at the slow corners.
 
 ## Failures met while building C, with their fixes
 
