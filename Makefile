@@ -4,8 +4,11 @@
 #                  function (power-up, three tones) at tt, through signoff
 #   make test      what CI runs: pytest, then signoff run on the whole
 #                  configuration, then the pending list
-#   make sizing    the sizing scripts (block runs at tt)
-#   make gm-sweep  one cell's Gm at codes 0, 64 and 127 against F I_t/V_cm
+#   make sizing    the node capacitors from the released cell at the four
+#                  locked corners, and the DAC, mirror and start-up sizing
+#   make sizing-first-cut  the first cut's cell and ladder sizing, on its
+#                  copies in sizing/candidates/first_cut (a record)
+#   make gm-sweep  the first cut's Gm at codes 0, 64 and 127 against F I_t/V_cm
 #   make plots     the datasheet's curves (doc/plots/*.png) from a tt run
 #   make code-sweep  the ac bench at tt over nine codes; fc must rise at every step
 #   make cell-budget the one-cell budget of every candidate in sizing/candidates/
@@ -18,7 +21,7 @@
 PYTHON ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: sim test pytest signoff pending sizing gm-sweep plots code-sweep crossings
+.PHONY: sim test pytest signoff pending sizing sizing-first-cut gm-sweep plots code-sweep crossings
 
 sim:
 	signoff sim $(CONFIG) ac --corner tt
@@ -37,9 +40,12 @@ pending:
 	@cat signoff/pending
 
 sizing:
+	$(PYTHON) sizing/ladder_corners.py --cells cells --fc-min 20e6 --fc-max 40e6 --peak-max 2 --shape-max 2 --start 1.5 3 3.5
+	$(PYTHON) sizing/dac_bias.py
+
+sizing-first-cut:
 	$(PYTHON) sizing/gm_cell.py
 	$(PYTHON) sizing/ladder.py
-	$(PYTHON) sizing/dac_bias.py
 
 gm-sweep:
 	$(PYTHON) sizing/gm_sweep.py

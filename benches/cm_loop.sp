@@ -46,10 +46,10 @@ Rt6 s6 tune6 1k
 
 * a cell's itune / ibias diode, for the bias outputs a node does not use
 .subckt ld_t d vss
-XD d d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
+XD d d vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.5 as=3.5 pd=25 ps=25
 .ends
 .subckt ld_b d vss
-XD d d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XD d d vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 .ends
 * the ladder nodes' capacitors and wire loads (node capacitors from
 * cells/lwt_lpf3.spice)

@@ -8,11 +8,12 @@
 * gives it: a voltage run and a current run per mode,
 *   Tv = -(v_x + 1)/v_x,  Ti = -i_x/(1 + i_x),  T = (Tv Ti - 1)/(Tv + Ti + 2)
 * with v_x the gate side of the break and i_x the current through the
-* voltage source. The cell sits on node 1's load (its MIM and lead
-* resistor, cells/lwt_lpf3.spice) with its CMFB sensing its own outputs;
-* inputs on vcm through 500 ohm; itune and ibias from lwt_bias and
-* lwt_dac7 at .param code, the other seven outputs of lwt_bias loaded as
-* the filter loads them (nfet diodes of the cells' sizes).
+* voltage source. The cell sits on node 1 as in the ladder: node 1's MIM
+* (cells/lwt_lpf3.spice), the outputs of three more cells and the inputs
+* of two, with its CMFB sensing its own outputs; inputs on vcm through
+* 500 ohm; itune and ibias from lwt_bias and lwt_dac7 at .param code, the
+* two outputs of lwt_bias that no cell here uses loaded as the filter
+* loads them (nfet diodes of the cells' sizes).
 * Figures:
 *   pm_deg         the smaller phase margin of the two modes (the row)
 *   pm_dm_deg, pm_cm_deg, ugf_hz (differential), ugf_cm_hz
@@ -20,7 +21,7 @@
 *                  specification's full-code cutoff) against its phase at
 *                  100 kHz: the cell's excess phase (R5), lead resistor not
 *                  included
-*   tail_vsd_v     V_SD of the quad's 2 I_t tail (R9: at least 0.2 V)
+*   tail_vds_v     V_DS of the quad's 2 I_t tail, an nfet (R9: at least 0.2 V)
 *   amp_out_v      core amplifier output, the quad's gate level (R9)
 .param code=127
 .param mode=0 cm=0 hold=0
@@ -30,6 +31,7 @@
 .include cells/lwt_vicore.spice
 .include cells/lwt_mult.spice
 .include cells/lwt_cmfb.spice
+.include cells/lwt_gm.spice
 .include cells/lwt_bias.spice
 .include cells/lwt_dac7.spice
 
@@ -62,25 +64,15 @@ Rt6 s6 tune6 1k
 Xdac tune0 tune1 tune2 tune3 tune4 tune5 tune6 iunit idac vdd vss lwt_dac7
 Xbias iref iunit idac vcm it1 it2 it3 it4 it5 it6 it7 it8
 + ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss lwt_bias
-* the seven other cells' itune and ibias diodes
+* the two unused outputs' loads: a cell's itune and ibias diodes
 .subckt ld_t d vss
-XD d d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
+XD d d vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.5 as=3.5 pd=25 ps=25
 .ends
 .subckt ld_b d vss
-XD d d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XD d d vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 .ends
-XLT2 it2 vss ld_t
-XLT3 it3 vss ld_t
-XLT4 it4 vss ld_t
-XLT5 it5 vss ld_t
-XLT6 it6 vss ld_t
 XLT7 it7 vss ld_t
 XLT8 it8 vss ld_t
-XLB2 ib2 vss ld_b
-XLB3 ib3 vss ld_b
-XLB4 ib4 vss ld_b
-XLB5 ib5 vss ld_b
-XLB6 ib6 vss ld_b
 XLB7 ib7 vss ld_b
 XLB8 ib8 vss ld_b
 
@@ -89,15 +81,25 @@ Vip ips vcm dc 0 ac {0.5*hold}
 Vin ins vcm dc 0 ac {-0.5*hold}
 Rip ips inp 500
 Rin ins inn 500
-Xcore inp inn x1 x2 ga1 ga2 ib1 vdd vss lwt_vicore
-Xmult g1 g2 x1 x2 outp outn it1 vbp vdd vss lwt_mult
+Xcore inp inn x1 x2 ga1 ga2 ib1 it1 vbp vcas vdd vss lwt_vicore
+Xmult g1 g2 x1 x2 outp outn it1 vbp vcas vdd vss lwt_mult
 Xcmfb outp outn outp outn vcm it1 vbp vdd vss lwt_cmfb
 * injection: both loops at once, differential (cm=0) or common mode (cm=1)
 Vi1 ga1 g1 dc 0 ac {(1-mode)*(1-hold)}
 Vi2 ga2 g2 dc 0 ac {(1-mode)*(1-hold)*(2*cm-1)}
 Ii1 vss g1 dc 0 ac {mode}
 Ii2 vss g2 dc 0 ac {mode*(2*cm-1)}
-* output load: node 1's MIM and lead resistor a side (cells/lwt_lpf3.spice);
+* node 1's other cells: three outputs on the node (inputs on vcm through
+* 500 ohm), and two cells whose inputs the node drives (their outputs on
+* node 2's capacitor)
+Rn ins2 vcm 500
+Xn1 ins2 ins2 op on op on vcm it2 ib2 vdd vss lwt_gm
+Xn2 ins2 ins2 op on op on vcm it3 ib3 vdd vss lwt_gm
+Xn3 ins2 ins2 op on op on vcm it4 ib4 vdd vss lwt_gm
+Xd1 op on d1p d1n d1p d1n vcm it5 ib5 vdd vss lwt_gm
+Xd2 op on d1p d1n d1p d1n vcm it6 ib6 vdd vss lwt_gm
+Xdload d1p d1n vss lwt_node2
+* output load: node 1's MIM a side (cells/lwt_lpf3.spice);
 * with hold=1 the outputs are held at vcm for the Gm run instead
 Vop outp op dc 0
 Von outn on dc 0
@@ -110,8 +112,8 @@ Xload op on vss lwt_node1
 
 .control
 op
-let vsd = v(vdd) - v(xmult.s2)
-echo "tail_vsd_v = $&vsd"
+let vds = v(xmult.s2)
+echo "tail_vds_v = $&vds"
 echo "amp_out_v = $&v(ga1)"
 * ac1..ac4: (dm, voltage) (dm, current) (cm, voltage) (cm, current)
 alterparam cm=0

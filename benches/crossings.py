@@ -29,8 +29,8 @@ CASES = [dict(process=process, vdd=vdd, temp=temp, passives=passives)
 RUNS = [
     ("ac", 0, ("fc_hz", "atten_2fc_db", "peak_db")),
     ("ac", 127, ("fc_hz", "atten_2fc_db", "peak_db")),
-    ("core_loop", 0, ("pm_deg", "pm_cm_deg", "phase_err_deg", "tail_vsd_v", "amp_out_v")),
-    ("core_loop", 127, ("pm_deg", "pm_cm_deg", "phase_err_deg", "tail_vsd_v", "amp_out_v")),
+    ("core_loop", 0, ("pm_deg", "pm_cm_deg", "phase_err_deg", "tail_vds_v", "amp_out_v")),
+    ("core_loop", 127, ("pm_deg", "pm_cm_deg", "phase_err_deg", "tail_vds_v", "amp_out_v")),
     ("cm_loop", 0, ("pm_deg",)),
     ("cm_loop", 127, ("pm_deg",)),
     ("noise", 127, ("vn_2mhz_nv",)),

@@ -52,33 +52,34 @@ Vmd idac idacd 0
 XBIAS iref iunit idac vcm it1 it2 it3 it4 it5 it6 it7 it8
 + ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss lwt_bias
 
-* load, one lwt_gm's itune line (diode, gates of the two fixed sinks and of
-* one more copy, leg into its pfet diode through Vl, pin current through Vm)
+* load, one lwt_gm's itune line (lwt_mult's diode and its leg into the
+* pfet diode through Vl; the quad's tail, the two core amplifiers' tails,
+* the cascode-gate branch and the two CMFB tails as sinks; pin current
+* through Vm)
 .subckt load_t in vod vld vss
 Vm in d 0
-XD d d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
-XS1 vod d vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ad=7.3 as=14.5 pd=54 ps=108
-XS2 vod d vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ad=7.3 as=14.5 pd=54 ps=108
-XC1 vod d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
-XL pl d vss vss sky130_fd_pr__nfet_01v8 W=15.7 L=4 ad=4.6 as=4.6 pd=32 ps=32
+XD d d vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.5 as=3.5 pd=25 ps=25
+XT vod d vss vss sky130_fd_pr__nfet_01v8 W=229 L=0.5 nf=8 ad=28 as=33 pd=215 ps=250
+XA1 vod d vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=4 ad=6.8 as=8.5 pd=54 ps=68
+XA2 vod d vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=4 ad=6.8 as=8.5 pd=54 ps=68
+XB3 vod d vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.5 as=3.5 pd=25 ps=25
+XTA vod d vss vss sky130_fd_pr__nfet_01v8 W=18.75 L=0.5 ad=5.4 as=5.4 pd=38 ps=38
+XTB vod d vss vss sky130_fd_pr__nfet_01v8 W=18.75 L=0.5 ad=5.4 as=5.4 pd=38 ps=38
+XL pl d vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.5 as=3.5 pd=25 ps=25
 Vl pd pl 0
-XP pd pd vld vld sky130_fd_pr__pfet_01v8 W=31.25 L=0.5 ad=9.1 as=9.1 pd=63 ps=63
+XP pd pd vld vld sky130_fd_pr__pfet_01v8 W=13.6 L=2 ad=3.9 as=3.9 pd=28 ps=28
 Cw d vss 20f
 .ends load_t
-* load, one lwt_vicore's ibias line (diode, four copies with the leg through
-* Vl, the two amplifiers' fold sinks)
+* load, one lwt_vicore's ibias line (diode, the pfet line's leg through
+* Vl, the cascode-gate branch and the two amplifiers' fixed tail shares)
 .subckt load_b in vod vss
 Vm in d 0
-XD d d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
-XL pl d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
+XD d d vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XL pl d vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 Vl vod pl 0
-XC1 vod d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
-XC2 vod d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
-XC3 vod d vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 ad=1.33 as=1.33 pd=10.4 ps=10.4
-XF1 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
-XF2 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
-XF3 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
-XF4 vod d vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
+XC1 vod d vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XF1 vod d vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.3 as=2.3 pd=17 ps=17
+XF2 vod d vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.3 as=2.3 pd=17 ps=17
 Cw d vss 20f
 .ends load_b
 * cell 1's load through a level shift (0 V except in the compliance sweep)
@@ -111,10 +112,10 @@ save @m.xbias.xmtc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc2.msky130_fd_p
 save @m.xbias.xmtc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc4.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xbias.xmtc5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc6.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xbias.xmtc7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmtc8.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmpbc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmpbc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmpbc5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc6.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmpbc7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpbc8.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmpb1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpb2.msky130_fd_pr__pfet_01v8[id]
+save @m.xbias.xmpb3.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpb4.msky130_fd_pr__pfet_01v8[id]
+save @m.xbias.xmpb5.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpb6.msky130_fd_pr__pfet_01v8[id]
+save @m.xbias.xmpb7.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpb8.msky130_fd_pr__pfet_01v8[id]
 op
 let it = vector(8)
 let it[0] = i(v.xlt1.vm)
@@ -159,7 +160,7 @@ foreach k 1 2 3 4 5 6 7 8
   let fpin[j] = i(v.xlt{$k}.vm)
   let fpin[j+8] = i(v.xlb{$k}.vm)
   let fsrc[j] = @m.xbias.xmtc{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
-  let fsrc[j+8] = @m.xbias.xmpbc{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
+  let fsrc[j+8] = @m.xbias.xmpb{$k}.msky130_fd_pr__pfet_01v8[id]
   let fcell[j] = i(v.xlt{$k}.vl)
   let fcell[j+8] = i(v.xlb{$k}.vl)
 end
@@ -192,7 +193,7 @@ foreach k 1 2 3 4 5 6 7 8
   let lb = vecmax(bad*ix)
   let lc = lb lt n-1 ? lb+1 : n-1
   let st_src[j] = lb lt n-1 ? time[lc] - t90 : 1e-3
-  let bad = abs(@m.xbias.xmpbc{$k}.msky130_fd_pr__pfet_01v8_lvt[id]/fsrc[j+8] - 1) gt 0.01
+  let bad = abs(@m.xbias.xmpb{$k}.msky130_fd_pr__pfet_01v8[id]/fsrc[j+8] - 1) gt 0.01
   let lb = vecmax(bad*ix)
   let lc = lb lt n-1 ? lb+1 : n-1
   let st_src[j+8] = lb lt n-1 ? time[lc] - t90 : 1e-3

@@ -38,32 +38,30 @@ Cw3p outp vss 30f
 Cw3n outn vss 30f
 .ends lwt_lpf3
 
-* node capacitors, MIM with a lead resistor
-* The values are not Cu, 2 Cu and Cu, because the cells' Gm lags about
-* 27 deg at 20 MHz. They are fitted to the measured cell by sizing/ladder.py,
-* and the lead resistors give back part of the lag
-* (doc/notes/lwt_lpf3-ladder.md). One subcircuit a node, so that the
+* node capacitors, MIM a side
+* No lead resistor. Chosen by sizing/ladder_corners.py (--cells cells
+* --fc-min 20e6 --fc-max 40e6 --peak-max 2 --shape-max 2 --start 1.5 3 3.5)
+* from the cell's two-port at the four locked corners, when the cell's
+* feed-forward capacitors were 27 um; those then went to 25.5 um, and these
+* values were kept on the filter's ac runs: the script's choice for the
+* 25.5 um cell (1.89, 2.10, 4.26 pF) left the slow_hot cutoff at 19.1 MHz,
+* these 20.9 MHz. The cells' input pins, about 0.9-1.2 pF a side a cell,
+* make up much of each node. One subcircuit a node, so that the
 * cm_loop and core_loop benches load a cell with the same parts.
 .subckt lwt_node1 p n vss
-* 2.11 pF a side, lead 1.19 kOhm
-XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=32.2 L=32.2
-XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=32.2 L=32.2
-XRP p cp vss sky130_fd_pr__res_high_po W=1 L=2.48
-XRN n cn vss sky130_fd_pr__res_high_po W=1 L=2.48
+* 4.79 pF
+XCP p vss sky130_fd_pr__cap_mim_m3_1 W=48.6 L=48.6
+XCN n vss sky130_fd_pr__cap_mim_m3_1 W=48.6 L=48.6
 .ends lwt_node1
 
 .subckt lwt_node2 p n vss
-* 3.99 pF a side, lead 1.64 kOhm
-XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
-XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
-XRP p cp vss sky130_fd_pr__res_high_po W=1 L=3.88
-XRN n cn vss sky130_fd_pr__res_high_po W=1 L=3.88
+* 0.83 pF
+XCP p vss sky130_fd_pr__cap_mim_m3_1 W=20.2 L=20.2
+XCN n vss sky130_fd_pr__cap_mim_m3_1 W=20.2 L=20.2
 .ends lwt_node2
 
 .subckt lwt_node3 p n vss
-* 3.98 pF a side besides the 1 pF PGA load, lead 0.94 kOhm
-XCP cp vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
-XCN cn vss sky130_fd_pr__cap_mim_m3_1 W=44.3 L=44.3
-XRP p cp vss sky130_fd_pr__res_high_po W=1 L=1.71
-XRN n cn vss sky130_fd_pr__res_high_po W=1 L=1.71
+* 4.09 pF besides the 1 pF PGA load
+XCP p vss sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9
+XCN n vss sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9
 .ends lwt_node3

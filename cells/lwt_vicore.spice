@@ -1,66 +1,87 @@
 * lwt_vicore feedback V-I core
 
-.subckt lwt_vicore inp inn x1 x2 g1 g2 ibias vdd vss
+.subckt lwt_vicore inp inn x1 x2 g1 g2 ibias vbn vbp vcas vdd vss
 
-* triode pair, gates at vdd
-* W/L 1.58: I1 98 uA at V_X 0.25 V [sizing: triode]; 14 um2 keeps C_X small
-XM13 x1 vdd vss vss sky130_fd_pr__nfet_01v8 W=4.75 L=3 nf=1 ad=1.38 as=1.38 pd=10.1 ps=10.1
-XM14 x2 vdd vss vss sky130_fd_pr__nfet_01v8 W=4.75 L=3 nf=1 ad=1.38 as=1.38 pd=10.1 ps=10.1
+* triode pair, sources joined at t
+* lvt pfets, gates at vss, wells on t: no body effect, Vov 0.9-1.3 V
+* W/L 9.3: V_DS 0.16 V at I1 = 104 uA (tt; 0.14-0.20 V over the corners,
+* filter operating point). A side's current swings by g_t times its input,
+* so V_DS is the core's linear range: at W/L 13 (0.11 V) the loop of the
+* side carrying less current lost two thirds of its bandwidth at a 0.2 V
+* differential input, and the filter's IM3 read -22 dBc (tt).
+XM13 x1 vss t t sky130_fd_pr__pfet_01v8_lvt W=14 L=1.5 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XM14 x2 vss t t sky130_fd_pr__pfet_01v8_lvt W=14 L=1.5 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 
-* core amplifiers, X on the non-inverting input
-XA1 x1 inp g1 ibias vcn vcp vbpa vdd vss lwt_vicore_amp
-XA2 x2 inn g2 ibias vcn vcp vbpa vdd vss lwt_vicore_amp
+* tail 2 I1
+* A current source, so the pair's sum is constant; its current comes from
+* the triode replica of lwt_bias, and the pair's V_DS follows the replica's,
+* proportional to temperature. 35 x the pfet line, 210 uA at tt
+XMT t vpb vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=8 ad=51 as=58 pd=400 ps=470
+* common-mode branch: t follows the X nodes in common mode only, and this
+* R-C (1.0 kOhm, 27 pF) gives them the conductance that the core's
+* common-mode loop needs above 6 MHz; in differential mode t stands still.
+* At 1.5 kOhm that loop crossed at 28 MHz with 40 deg (slow_cold, full
+* code, W/L 13 triode pair); 1.0 kOhm lowers the crossing.
+XRC t tc vss sky130_fd_pr__res_high_po W=2 L=6
+XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=170 L=20 nf=2 ad=23 as=23 pd=161 ps=161
 
-* local bias from ibias
-* nfet diode W/L 2.3, IC about 2; the fold sinks copy it x12
-XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
-* nfet leg, 5 uA into the tails' pfet diode
-XB1 vbpa ibias vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
-* pfet diode W/L 33, IC about 1; the tails copy it x12
-XB2 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 W=16.5 L=0.5 nf=1 ad=4.8 as=4.8 pd=34 ps=34
-* nfet cascode gate vcn: 5 uA into a narrow nfet diode (W/L 0.6, IC about 8)
-XB3 vcn vbpa vdd vdd sky130_fd_pr__pfet_01v8 W=16.5 L=0.5 nf=1 ad=4.8 as=4.8 pd=34 ps=34
-XB4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 ad=0.35 as=0.35 pd=3.2 ps=3.2
-* pfet cascode gate vcp: 5 uA out of a narrow pfet diode (W/L 1, IC about 33)
-XB5 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=4.6 L=2 nf=1 ad=1.33 as=1.33 pd=10.4 ps=10.4
-XB6 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* amplifiers, biased from the I_t lines
+XA1 x1 inp g1 vbn vbp ibias vpb vcn vcp vdd vss lwt_vicore_amp
+XA2 x2 inn g2 vbn vbp ibias vpb vcn vcp vdd vss lwt_vicore_amp
+
+* bias lines from ibias
+* nfet diode, 5 uA at tt (the replica current of lwt_bias)
+XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* pfet line vpb for the tail and the cascode gates
+XB6 vpb ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XB5 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* vcas: two stacked diodes at the quad cascodes' density, 10 uA
+XB1 vcas vpb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XB2 vcas vcas vc1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* vcp: the amplifiers' pfet cascode gate, from a copy of I_t/8
+* The diode XB4B has the cascodes' density at every code, so the fold nodes
+* sit at vdd less the drop of XB4A (W/L an eighth), whatever the code; a
+* fixed gate let the fold nodes fall onto the input pair at code 0, fast_hot.
+XB3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
+XB3F vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XB4A vp1 vcp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
+* vcn: narrow nfet diode, the amplifiers' nfet cascode gate
+XB7 vcn vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XB8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * estimated wire loads
 Cwx1 x1 vss 5f
 Cwx2 x2 vss 5f
+Cwt t vss 10f
 Cwb ibias vss 10f
 .ends lwt_vicore
 
-* folded-cascode core amplifier
-* out = A (vp - vm), vp (X) on the mirror's diode side
-.subckt lwt_vicore_amp vp vm out vbn vcn vcp vbpa vdd vss
-
-* tail
-* 60 uA, 12 x the 5 uA pfet diode
-XT ts vbpa vdd vdd sky130_fd_pr__pfet_01v8 W=198 L=0.5 nf=6 ad=24 as=33 pd=206 ps=240
-
-* input pair, pfet_01v8 at V_cm
-* W/L 200 at 30 uA, gm 0.46 mS [sizing: loop]: sets the core loop's crossover
-* 50 um2 for 1.2 mV sigma; the X-side gate (0.2 pF) is most of C_X
-XI1 f1 vp ts ts sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=2 ad=14.5 as=29 pd=108 ps=216
-XI2 f2 vm ts ts sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=2 ad=14.5 as=29 pd=108 ps=216
-
-* fold sinks
-* 60 uA, x12 of the 5 uA diode; 110 um2 holds their share of offset near 0.6 mV
-XS1 f1 vbn vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
-XS2 f2 vbn vss vss sky130_fd_pr__nfet_01v8 W=55 L=2 nf=2 ad=8 as=16 pd=59 ps=114
-
-* nfet cascodes
-* 30 uA, W/L 20: the fold-node pole near 290 MHz
-XN1 od vcn f1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XN2 out vcn f2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-
-* load mirror, gates on the diode side's cascode drain (od)
-* The X signal reaches the output through this mirror, so its pole is in the
-* core loop. Short, narrow devices (W/L 16) put it near 300 MHz.
-XP1 p1 od vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.3 as=2.3 pd=17 ps=17
-XP2 p2 od vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.3 as=2.3 pd=17 ps=17
-* cascodes, gates on vcp
-XQ1 od vcp p1 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XQ2 out vcp p2 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+.subckt lwt_vicore_amp vp vm out vbn vbp vbf vpf vcn vcp vdd vss
+* tail, 2.67 x the itune diode: 34 uA at full code
+* (3.9 x, 50 uA, put the core loop's crossing too high for its second poles
+* at slow_cold and cost 0.4 mA over the eight cells)
+XT ts vbn vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=4 ad=6.8 as=8.5 pd=54 ps=68
+* fixed share, 2 x ibias, so that the loops stay fast at code 0
+XTF ts vbf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.3 as=2.3 pd=17 ps=17
+* input pair, nfet: low mismatch slope at the high input common mode
+* 48 um2 each: 0.7 mV for the pair
+XI1 f1 vp ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
+XI2 f2 vm ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
+* fold sources, 2.0 x the pfet line: the pair's 17 uA and 8.5 uA more
+XS1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=27.3 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
+XS2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=27.3 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
+* fixed share, 3 x ibias: each fold carries more than the whole fixed tail,
+* or the cell has a second operating point at code 0
+XSF1 f1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=2 ad=6.4 as=12.8 pd=48 ps=96
+XSF2 f2 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=2 ad=6.4 as=12.8 pd=48 ps=96
+* pfet cascodes
+XN1 od vcp f1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
+XN2 out vcp f2 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
+* nfet cascode mirror; X is on its diode side, so the output rises with X
+XP1 p1 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8 ps=8
+XP2 p2 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8 ps=8
+XQ1 od vcn p1 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XQ2 out vcn p2 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 .ends lwt_vicore_amp

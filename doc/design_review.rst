@@ -7,11 +7,11 @@ and R10-R14 (read) from the review of the first cut and of the plan's
 revision, and cases 1 and 2 from the second review of the plan. A finding
 is high where its failing case makes a locked row fail, medium where it
 costs a project figure or CI time but no locked row, and low where no
-figure moves. Where the redesign of lwt_gm answers a finding, the fix is
-the one that the plan's revision ("Revision after the first cut") states,
-and the status gives the first cut's figure until the redesign is run.
-The redesign has been run as one-cell candidates only, and the filter of
-this release is still the first cut. The runs are named as follows:
+figure moves. Where the redesign of lwt_gm answers a finding, the fix
+column gives the plan's revision ("Revision after the first cut"), and the
+status gives the figure of this release, whose filter is built from the
+complementary cell (doc/notes/c-in-filter.md); N1-N3 are findings of this
+release. The runs are named as follows:
 
 - "signoff run" is ``signoff run signoff/filter.toml`` of this release,
   corners tt, slow_cold, slow_hot and fast_hot.
@@ -21,8 +21,9 @@ this release is still the first cut. The runs are named as follows:
   corner now locked as slow_hot).
 - "cell budget run" is ``make cell-budget`` of this release
   (sizing/cell_budget.py), one lwt_gm of each candidate in
-  sizing/candidates/ with ideal bias currents at the four locked corners.
-  Its figures are in doc/notes/cell-candidates.md.
+  sizing/candidates/ with ideal bias currents at the four locked corners;
+  ``released`` is the cell of cells/. Its figures are in
+  doc/notes/cell-candidates.md.
 - "code sweep" is ``make code-sweep`` of this release, the ac bench at tt
   at codes 0, 1, 3, 7, 15, 31, 63, 64 and 127.
 - "crossings run" is ``make crossings``, the shortest benches at the 16
@@ -53,11 +54,11 @@ Every figure is from the schematic.
      - signoff run, ac, rows fc_full and fc_code0 at every corner.
        ``make gm-sweep`` for Gm at codes 0, 64 and 127 against
        F I_t/V_cm.
-     - Met at tt, slow_cold and fast_hot. fc 21.6 MHz at slow_cold, code
-       127, and 0.31 MHz at fast_hot, code 0 (signoff run). Gm/(F I_t/V_cm)
-       0.97, 0.98 and 1.38 at codes 127, 64 and 0 (make gm-sweep, tt). The
-       plan's 23 MHz at slow_cold is not reached. At slow_hot, code 127, fc
-       is 11.8 MHz (signoff run), which is under M1.
+     - Met at every corner: fc 36.2, 30.7, 20.9 and 36.1 MHz at code 127
+       and 233-358 kHz at code 0 (signoff run). The released cell's Gm is
+       649 uS at code 127 and 6.8 uS at code 0, which is 1.33 times its
+       linear share (tt, cell budget run). make gm-sweep sweeps the first
+       cut.
    * - R2 offset budget
      - Code 0 at tt gives 6.6-11 mV against a sigma of 5 mV with the kit's
        slopes (pfet_01v8 5.86 mV um, nfet_01v8 3.36) and the sinks and
@@ -71,7 +72,10 @@ Every figure is from the schematic.
      - signoff run, offset, row offset (30 samples, codes 0 and 127, tt).
        Once at slow_cold outside CI. The cell budget run's offset by
        source.
-     - open, first cut: 5.87 and 5.94 mV at codes 0 and 127 (signoff run)
+     - Met: 4.05 and 2.91 mV at codes 0 and 127 (signoff run). One
+       released cell reads 4.76 and 3.45 mV over 20 seeds, with the
+       CMFB-driven sources first at code 0 and the quad at code 127 (cell
+       budget run).
    * - R3 noise budget counted one pair
      - Code 127 gives about 55-62 nV/rtHz at tt and 58-70 at slow_cold
        against 60, because M3/M4's shot noise equals M1/M2's at full code
@@ -85,8 +89,10 @@ Every figure is from the schematic.
      - signoff run, noise, row noise at every corner. The bench's post
        script (benches/post/noise_top.py) lists the top sources. The cell
        budget run's noise by source.
-     - open, first cut: 87.5 nV/rtHz at tt, 87.4 at slow_cold, 114 at
-       slow_hot and 90.8 at fast_hot (signoff run)
+     - open: 59.8, 59.6, 77.8 and 67.1 nV/rtHz at tt, slow_cold, slow_hot
+       and fast_hot (signoff run), met at tt and slow_cold. One released
+       cell reads 41.2-53.7, the quad 58-72 % of its power (cell budget
+       run).
    * - R4 four CMFB loops on node 1, large CMFB sinks
      - A one-cell bench reading 60 deg leaves 23 deg at node 1, and
        offset-sized sink gates (1-4 pF) put a pole below crossover
@@ -99,8 +105,8 @@ Every figure is from the schematic.
        builds each node from lwt_gm cells with its capacitor and driven
        inputs, breaks all its sense inputs together and prints the
        smallest margin.
-     - Met at the four locked corners, 47.8 deg worst (slow_hot, code 0)
-       and 72.4-86.6 deg at code 127 (signoff run). This is under the
+     - Met at the four locked corners, 50.7 deg worst (tt, code 0) and
+       50.8-54.3 deg at code 127 (signoff run). This is under the
        revision's 60 deg at node 1.
    * - R5 core loop budgeted as bandwidth, not integrator phase
      - Code 127 at slow_cold with a pole at 4 fc gives 14 deg per
@@ -118,10 +124,12 @@ Every figure is from the schematic.
        sizing/cell_budget.py, doc/notes/cell-candidates.md), which prints
        each candidate's lag at its own fc_full and its loop margins at the
        four corners.
-     - open, first cut: Gm lags 27, 34.5, 25.6 and 33.4 deg at 20 MHz (tt,
-       slow_cold, slow_hot, fast_hot) against the plan's 2 deg, and the
-       function mask reads -0.40 dB at fast_hot and -1.08 dB at slow_hot
-       (signoff run)
+     - open in part: core loop margins 46.7 deg or more (signoff run). Gm
+       lags 17-19 deg at 20 MHz over the corners (core_loop,
+       phase_err_deg), and the cell lags 8.3, 2.4, -0.6 and 9.9 deg at each
+       corner's own cutoff (cell budget run). The function mask reads
+       -0.27 dB at slow_hot, where the ladder is over-damped (signoff
+       run).
    * - R6 model without Gm(jw)
      - At code 127 the excess-phase pole is fixed while fc scales with
        the code, so an ideal-Gm model reads 25-30 % off against the 5 %
@@ -144,8 +152,8 @@ Every figure is from the schematic.
      - .ci/run prints each bench's time (.ci/bench_times.py). The offset
        bench's ``op_converged``.
      - Closed. The spec check of the first cut's signoff run at three
-       corners took 155 s on 8 cores, and this release's signoff run at
-       four corners took 443 s.
+       corners took 155 s on 8 cores, and this release's spec check at
+       four corners took 328 s.
    * - R8 function mask tone at 100 MHz
      - At fast_hot, with RC spread 1.5 times and a slow_cold design for 23
        MHz, fc near 40 MHz leaves under 4 dB of the 20 dB mask at 100 MHz.
@@ -154,10 +162,9 @@ Every figure is from the schematic.
        fast_hot is budgeted at 60 MHz or less.
      - signoff run, function, rows function and function_tt (tones at 1,
        10 and 150 MHz).
-     - Closed in the bench. fc_full at fast_hot is 31.2 MHz (signoff run).
-       The function row misses at fast_hot (-0.40 dB) for R5's reason, and
-       at slow_hot (-1.08 dB), where fc_full is 11.8 MHz (M1) and the gain
-       falls 2.1 dB from 1 to 10 MHz (signoff run).
+     - Closed in the bench. fc_full at fast_hot is 36.1 MHz, and the
+       150 MHz tone is 60.8 dB down there (signoff run). The function row
+       misses at slow_hot only (-0.27 dB), for R5's reason.
    * - R9 amplifier output and tail V_SD at the corners
      - The quad's gate sits at 0.75 V (slow_cold) to 1.35 V (fast_hot),
        beyond the output of a one-stage pfet-input amplifier.
@@ -166,11 +173,12 @@ Every figure is from the schematic.
        quad's gates at every corner. M17's gate from a replica, to hold
        the quad's gates where the amplifier can reach them.
      - sim core_loop at slow_cold, slow_hot and fast_hot, code 127, which
-       prints ``tail_vsd_v`` (at least 0.2 V) and ``amp_out_v``.
-     - open, first cut: tail V_SD 0.172 V at fast_hot (0.257 V at tt,
-       0.387 V at slow_cold, 0.255 V at slow_hot), amplifier output
-       0.193 V at slow_cold, 0.547 V at slow_hot and 1.029 V at fast_hot
-       (code 127, signoff run, core_loop)
+       prints ``tail_vds_v`` (at least 0.2 V) and ``amp_out_v``.
+     - open at slow_cold: the quad's nfet tail keeps 0.29, 0.13, 0.31 and
+       0.52 V at tt, slow_cold, slow_hot and fast_hot, and the amplifier
+       output sits at 0.94, 0.79, 0.93 and 1.16 V (code 127, signoff run,
+       core_loop). No row fails at slow_cold (core loop 46.7 deg, IM3
+       -39.6 dBc).
    * - M1 lead-resistor compensation breaks at slow and hot
      - At slow_hot, code 127, fc is 11.8 MHz with 7.6 dB at twice the
        cutoff and a shelf from -9 dB at 20 MHz to -11 dB at 40 MHz, noise
@@ -184,9 +192,10 @@ Every figure is from the schematic.
        budget run (``make cell-budget``, sizing/cell_budget.py,
        doc/notes/cell-candidates.md) for the candidates' lag and Gm at the
        four corners.
-     - open, first cut: at slow_hot, fc 11.8 MHz and 7.6 dB at twice the
-       cutoff at code 127, noise 114 nV/rtHz, core loop margin 38.8 deg at
-       code 0 and function mask -1.08 dB (signoff run)
+     - Closed: no lead resistor. At slow_hot, code 127, fc is 20.9 MHz
+       with 17.2 dB at twice the cutoff, and the core loop margin is
+       53.4 deg at code 0 (signoff run). The noise (77.8 nV/rtHz) and the
+       mask (-0.27 dB) at slow_hot stay open under R3 and R5.
    * - M2 noise set by the sinks, not the quad
      - At tt, code 127, the noise is 87.5 nV/rtHz, with the output sinks
        44 % of the power, the quad 20 % and the amplifiers' fold sinks
@@ -198,8 +207,9 @@ Every figure is from the schematic.
      - signoff run, noise, with the per-source list at every corner. The
        cell budget run's noise by source (``make cell-budget``,
        sizing/cell_budget.py, doc/notes/cell-candidates.md).
-     - open, first cut: 87.5 nV/rtHz at tt and 114 at slow_hot (signoff
-       run), sinks 44 % of the power (review run)
+     - open: 59.8 nV/rtHz at tt and 77.8 at slow_hot (signoff run). The
+       sinks are no longer the largest source, because the quad carries
+       58-72 % of one cell's noise power (cell budget run).
    * - M3 the offset sigma moves with the seed
      - Another fixed seed read 7.42 and 7.51 mV against CI's 5.87 and 5.94
        mV (codes 0 and 127, 30 samples, tt). A 30-sample sigma spreads
@@ -209,8 +219,9 @@ Every figure is from the schematic.
      - signoff run, offset, row offset. The cell budget run's offset by
        source and over 20 seeds (``make cell-budget``,
        sizing/cell_budget.py, doc/notes/cell-candidates.md).
-     - open, first cut: 5.87 and 5.94 mV with CI's seed (signoff run), 7.42
-       and 7.51 mV with another seed (review run)
+     - Met with CI's seed: 4.05 and 2.91 mV (signoff run). One cell over
+       20 seeds reads 4.76 and 3.45 mV (cell budget run). No other seed
+       has been run on the released filter.
    * - M4 pre-distorted node capacitors over-damp the middle codes
      - At code 64, tt, fc is 9.2 MHz where the cells' Gm alone (164 uS,
        make gm-sweep) would put about 14 MHz, with 16.0 dB at twice the
@@ -222,7 +233,9 @@ Every figure is from the schematic.
        twice the cutoff at nine codes from 0 to 127, tt). The cell budget
        run's Gm at codes 0, 64 and 127 (``make cell-budget``,
        sizing/cell_budget.py, doc/notes/cell-candidates.md).
-     - open, first cut: 9.15 MHz and 15.99 dB at code 64 (code sweep, tt)
+     - Closed: 18.8 MHz and 28.0 dB at code 64, and 25.4-28.8 dB at every
+       code (code sweep, tt). The peaking rises with the code instead, from
+       0.38 dB at code 0 to 4.0 dB at code 127.
    * - R10 pfet_01v8 pair at an input common mode of 0.45-0.6 V
      - At 1.62 V, -20 C, ss, the pair needs V_SG of about 1.0 V (tt) plus
        0.08 V (cold) plus the ss shift. With V_N at 0.45 V and 0.1 V of
@@ -232,13 +245,14 @@ Every figure is from the schematic.
        (or lvt pairs sized for offset). M17's gate from a replica, to
        place the quad's gates.
      - sim core_loop at slow_cold and slow_hot, which prints
-       ``tail_vsd_v`` and ``amp_out_v``. The cell budget run
+       ``tail_vds_v`` and ``amp_out_v``. The cell budget run
        (``make cell-budget``, sizing/cell_budget.py,
        doc/notes/cell-candidates.md) for each candidate's tail V_SD and
        amplifier output at the four corners.
-     - open, first cut: V_N 0.25 V (vcm 0.282 V at slow_cold and 0.297 V at
-       slow_hot, signoff run, dac), amplifier output 0.193 V at slow_cold
-       and 0.547 V at slow_hot (signoff run, core_loop)
+     - Closed by the complementary cell: nfet amplifier pairs at
+       V_N = vdd - 0.45 V (vcm 1.115 V at slow_cold, signoff run, dac), and
+       amplifier output 0.79 V at slow_cold and 0.93 V at slow_hot
+       (signoff run, core_loop).
    * - R11 raised triode source costs IM3
      - With V_X at 0.15 V and V_N at 0.6 V (ss, -20 C), Vov is 0.47 V and
        one cell reads about -33.6 dBc against -45.
@@ -248,8 +262,9 @@ Every figure is from the schematic.
      - signoff run, im3, row im3 at every corner. The cell budget run's
        a3/a1 at the four corners (``make cell-budget``,
        sizing/cell_budget.py, doc/notes/cell-candidates.md).
-     - open, first cut: -39.0 dBc at tt, -32.5 at slow_cold, -44.7 at
-       slow_hot and -29.5 at fast_hot (signoff run)
+     - Met: -47.0, -39.6, -41.5 and -50.3 dBc (signoff run). The
+       constant-sum triode pair is built, and its V_DS sets the core's
+       linear range (N1).
    * - R12 a 10 deg lag and a 50 deg margin collide at -20 C
      - Cold, the loop's f_u near 150-160 MHz meets the X pole g_t/C_X at
        130-165 MHz, which leaves 39-48 deg.
@@ -261,8 +276,8 @@ Every figure is from the schematic.
        crossings run. The cell budget run's loop margins and crossovers at
        the four corners (``make cell-budget``, sizing/cell_budget.py,
        doc/notes/cell-candidates.md).
-     - open, first cut: at code 0, 47.3 deg at tt, 51.8 at slow_cold and
-       38.8 at slow_hot (signoff run)
+     - Met: 52.4 and 46.7 deg at slow_cold, codes 0 and 127, and 53.4
+       and 48.5 deg at slow_hot (signoff run).
    * - R13 a lag window at 20 MHz does not hold the Butterworth shape
      - The node capacitors are pre-distorted for one normalised lag while
        fc_full moves 1.5 times over the corners. A residual of -6.7 deg
@@ -276,8 +291,11 @@ Every figure is from the schematic.
        bench's figure). The cell budget run's lag and residual at each
        corner's own fc_full (``make cell-budget``, sizing/cell_budget.py,
        doc/notes/cell-candidates.md).
-     - open, first cut: the lag is fixed in time, 27, 34.5, 25.6 and 33.4
-       deg at 20 MHz (tt, slow_cold, slow_hot, fast_hot, signoff run)
+     - open in part: the cell lags 8.3, 2.4, -0.6 and 9.9 deg at each
+       corner's own fc_full (cell budget run), a residual of -7.1 to +3.4
+       deg against the 6.5 deg that the node capacitors assume. fc_full
+       and atten_2fc hold at every corner, and the mask at slow_hot does
+       not (R5).
    * - R14 pfet follower as the level shift
      - A pfet_01v8 follower shifts about 1 V and an lvt follower moves
        0.2 V over temperature. Two 20 um2 lvt followers add 3.4 mV of
@@ -285,7 +303,7 @@ Every figure is from the schematic.
      - high
      - The follower is dropped from the revision.
      - None needed.
-     - open, first cut: no follower in the cell
+     - Closed: no follower in either cell.
    * - Second review, case 1: fixed sinks hold the ladder dead at 0 V
      - With fixed sinks at 0.75 I_t, the ladder nodes at 0 V and iref on,
        node 1 gets 2 I_t a side from the input cells while its four cells'
@@ -297,11 +315,11 @@ Every figure is from the schematic.
      - signoff run, startup, row startup (benches/startup.sp starts from
        every node at 0 V with uic). The runs of
        doc/notes/startup-deadlock.md.
-     - Held. This design and a plan-like variant (fixed sinks at 0.75 I_t,
-       no injection) both start at tt and at ss, 1.62 V, -20 C,
+     - Held. The first cut and a plan-like variant (fixed sinks at 0.75
+       I_t, no injection) both started at tt and at ss, 1.62 V, -20 C,
        passives high (doc/notes/startup-deadlock.md). In the signoff run
-       the filter settles within 19.2 us at the four locked corners
-       (12.7 us at slow_hot, code 0).
+       the released filter settles within 15.2 us at the four locked
+       corners (slow_cold, code 0).
    * - Second review, case 2: opening one core loop overstates the margin
      - The two core loops of a cell share the quad's source and tail
        nodes. With one loop open the margin read 68.6 deg at code 127 and
@@ -313,22 +331,52 @@ Every figure is from the schematic.
        ``core_loop.pm_deg``.
      - signoff run, core_loop, locked row core_loop_pm and project row
        core_loop_pm_cm (the common-mode margin on its own).
-     - Held and closed in the bench. Common mode reads 79.4 and 82.8 deg
-       at codes 127 and 0 at tt, and 77.2 and 80.4 deg at slow_hot
-       (signoff run).
+     - Held and closed in the bench. Common mode reads 60.8 and 57.7 deg
+       at codes 127 and 0 at tt, and 51.0 deg at worst (slow_cold, code
+       127) (signoff run).
+   * - N1 the core's linear range
+     - With the triode pair at W/L 13 (V_DS 0.11 V), the filter's IM3
+       read -6 to -11 dBc at tt. The loop of the side that carries less
+       current lost two thirds of its bandwidth at a 0.2 V differential
+       input.
+     - high
+     - Triode pair at W/L 9.3 (V_DS 0.16 V at tt), with the quad's tail
+       raised to hold Gm (doc/notes/c-in-filter.md).
+     - signoff run, im3, row im3 at every corner.
+     - Met: -39.6 dBc at worst (slow_cold). The wider V_DS costs Gm per
+       unit of I_t, which keeps R3 open.
+   * - N2 operating points only by ngspice's fallback
+     - The ac, im3, noise and cm_loop benches converge their operating
+       point only after dynamic gmin stepping fails (signoff notes it in
+       every run). A node may be left where the fallback put it.
+     - medium
+     - None yet. The nodes sit where expected (vcm 1.343 V, outputs
+       1.33-1.37 V at tt), and the startup bench, which starts from 0 V,
+       reaches the same levels. A node set on vcm and the ladder nodes is
+       the next step.
+     - signoff run, its notes. The startup bench's outp_end, outn_end
+       and vcm_end.
+     - open
+   * - N3 supply current at fast_hot
+     - The startup bench reads 7.27 mA at fast_hot, code 127, against
+       5.84 mA at tt, because the replica bias raises I1 to 155 uA a side
+       there. The row is judged at tt only.
+     - low
+     - None: the specification states the supply current at tt and 1.8 V.
+     - signoff run, startup (idd_ma at every corner).
+     - Noted.
 
 Noticed while building
 ----------------------
 
-These were noticed while the first cut was built and were not changed
-there.
+These were noticed while the filter was built and were not changed.
 
-- vcm tracks res_high_po by design (plan, V_cm budget): 0.255 / 0.282 /
-  0.297 / 0.227 V at tt / slow_cold / slow_hot / fast_hot (benches/dac.sp,
-  signoff run); at the crossings of resistor corner and temperature that
-  the locked corners do not pair, it reached 0.211 V (ss, -20 C, resistors
-  low) and 0.302 V (ff, 85 C, resistors high) in a run of lwt_bias alone.
-  Both end with the crossings run of the next issue.
+- The released vcm is vdd less 10 uA through 45 kOhm of res_high_po:
+  1.343 / 1.115 / 1.088 / 1.574 V at tt / slow_cold / slow_hot / fast_hot
+  (benches/dac.sp, signoff run). It follows both the supply and the
+  resistor corner. The crossings run (doc/notes/crossings.md) takes it to
+  the 16 crossings. The first cut's vcm (0.25 V from a resistor to vss) was
+  0.255-0.297 V.
 - The kit's mismatch slope for pfet_01v8_lvt reads 10.89 mV um in its
   model files; the plan and the review quote 13.9. No matched device here is
   lvt.

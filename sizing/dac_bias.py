@@ -11,6 +11,13 @@ Budgets (architecture, ports and budgets; the task's interfaces):
   start-up: from all nodes at 0 V, vdd ramping to its value in 1 us, every
   itune and ibias within 1% of its final value 1.5 us after vdd reaches 90%
 
+The released cells/lwt_bias.spice keeps the reference, the pfet and nfet
+units, the iunit and itune lines and the start-up sized here. Its vcm (10 uA
+through 45 kOhm below vdd) and its ibias pins (copies of the triode
+replica's current) replaced the 0.25 V vcm string and the 5 uA ibias units
+that the [sizing: vcm] block and the ibias budget above describe; those are
+the first cut's (sizing/candidates/first_cut/lwt_bias.spice).
+
 Mismatch: sigma(dVt) = A_vt/sqrt(W L) per device, A_vt the kit's
 sw_mm_vth0_* (read from its models_global.spice), and
 sigma(I)/I = (gm/Id) sigma(dVt) with gm/Id at the operating point.

@@ -1,4 +1,8 @@
-"""Sizing figures of one lwt_gm (cells/lwt_mult, lwt_vicore, lwt_cmfb).
+"""Sizing figures of the first cut's lwt_gm (lwt_mult, lwt_vicore, lwt_cmfb).
+
+The first cut's blocks are kept in sizing/candidates/first_cut since the
+complementary cell replaced them in cells/ (doc/notes/c-in-filter.md); this
+script sizes those copies.
 
 Run: python3 sizing/gm_cell.py   (make sizing)
 
@@ -60,7 +64,7 @@ echo "drop17 = $&drop17"
 
 def cell():
     """Offset multiplier of the quad, and the amplifier's gm, at full code."""
-    mult = (Path(spice.ROOT) / "cells/lwt_mult.spice").read_text()
+    mult = (spice.FIRST_CUT / "lwt_mult.spice").read_text()
     mult = mult.replace("XM3 c3 g1 s2 s2", "XM3 c3 g1o s2 s2").replace(
         ".subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbp vdd vss",
         ".subckt lwt_mult g1 g2 x1 x2 o1 o2 itune vbp vdd vss\nVos g1o g1 {vos}")
@@ -68,7 +72,7 @@ def cell():
         raise SystemExit("gm_cell: could not place the offset source in lwt_mult")
     work = Path(spice.tempfile.mkdtemp(prefix="sizing-"))
     (work / "mult_os.spice").write_text(mult)
-    body = spice.cells("lwt_vicore", "lwt_cmfb", "lwt_gm") + f""".include {work / 'mult_os.spice'}
+    body = spice.cells("lwt_vicore", "lwt_cmfb", "lwt_gm", folder=spice.FIRST_CUT) + f""".include {work / 'mult_os.spice'}
 .param vos=0
 {spice.held_cell("12.8u")}.control
 op

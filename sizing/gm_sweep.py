@@ -26,7 +26,7 @@ V_CM = 0.25
 
 def point(code):
     itune = (code + 1) * 0.1e-6
-    body = spice.cells("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm") + spice.held_cell(itune, V_CM) + """.control
+    body = spice.cells("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm", folder=spice.FIRST_CUT) + spice.held_cell(itune, V_CM) + """.control
 op
 let d0 = i(vop) - i(von)
 let tail = @m.x1.xmult.xmt.msky130_fd_pr__pfet_01v8[id]

@@ -44,7 +44,7 @@ C_WIRE = 30e-15              # estimated wire load per ladder node and side
 
 def two_port(itune):
     """Gm, Yo, Yi of one cell against frequency, from an ngspice AC run."""
-    body = spice.cells("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm") + f"""
+    body = spice.cells("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm", folder=spice.FIRST_CUT) + f"""
 .param ai=1 ao=0
 Vdd vdd 0 {{vdd}}
 Vcm vcm 0 0.25

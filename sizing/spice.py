@@ -59,8 +59,15 @@ def header(process="tt", temp=27, vdd=1.8, res="typ", cap="typ", seed=None):
             f".param vdd={vdd}\n")
 
 
-def cells(*names):
-    return "".join(f".include {ROOT / 'cells' / n}.spice\n" for n in names)
+def cells(*names, folder=None):
+    """.include lines for the named blocks, from cells/ or from FOLDER."""
+    where = Path(folder) if folder else ROOT / "cells"
+    return "".join(f".include {where / n}.spice\n" for n in names)
+
+
+# the first cut's transconductor, as released before the complementary cell
+# replaced it in cells/; gm_cell.py, gm_sweep.py and ladder.py size it
+FIRST_CUT = ROOT / "sizing/candidates/first_cut"
 
 
 def run(title, body, files=(), keep=None, **corner):

@@ -33,34 +33,55 @@ XMPR2 pr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58
 XMPRC vbp vbp pr vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * triode replica, the cells' I1 reference
-* A beta multiplier whose resistor is a replica of the cells' lvt triode
-* device: its V_SD is n U_T ln 8, so the cells' triode pairs run at a V_DS
-* that is proportional to temperature and their Gm/I_t follows 1/U_T, as
-* the core amplifiers' gm/I does; the cells' lag at their own cutoff then
-* holds over temperature and process.
-* pair: Ma one unit, Mb eight
+* An amplifier holds one finger of the cells' triode device at a V_SD of
+* n U_T ln 64 (the followers below), with the triode pairs' own V_SG (gate
+* at rg, seven segments above vss); its current sets every cell's triode
+* tail, so the cells' V_DS is proportional to temperature and their Gm/I_t
+* follows the core amplifiers' gm/I.
+XMBR rs rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pass device and the current master q
+XMBP rs ro q vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMBQ q q vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* followers at current densities 64 apart: the loop holds vdd - rs at
+* n U_T ln 64, proportional to temperature
+XMF1 vdd rs rsd vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=4 ad=10 as=12 pd=70 ps=80
+XMF1B rsd iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2 vdd vdd rvd vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF2B rvd iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* amplifier: nfet pair, rs on the mirror's diode side, so ro rises with rs
+XMO1 oa rsd ot vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMO2 ro rvd ot vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMOM1 oa oa vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOM2 ro oa vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, two nfet reference units, 4 uA
+XMOT1 ot iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOT2 ot iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole at ro
+XCO ro vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* rg: 10 uA (two pfet units of vbp) into seven segments of the chain's resistor
+XMPG1 pg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPG2 pg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPGC rg vbp pg vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRG1 rg rg1 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRG2 rg1 rg2 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRG3 rg2 rg3 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRG4 rg3 rg4 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRG5 rg4 rg5 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRG6 rg5 rg6 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRG7 rg6 vss vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+* copy of q into the pfet line ra that feeds the ibias pins
+XMQ1 ra q vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMBA ra ra vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBB rb ra rs vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.8
-* replica: lvt W/L 0.67, gate at vss, well on its source
-XMBR rs vss vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* nfet mirror, diode on the Mb side
-XMBN2 rb rb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBN1 ra rb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* start-up: a long pull-up holds ks high while rb is dead and ks pulls ra down
-XMSP1 ks1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSP2 ks vss ks1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSD ks rb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSK ra ks vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ibias1..8, 0.58 of the replica current each
-XMPB1 ibias1 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB2 ibias2 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB3 ibias3 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB4 ibias4 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB5 ibias5 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB6 ibias6 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB7 ibias7 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB8 ibias8 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB1 ibias1 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB2 ibias2 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB3 ibias3 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB4 ibias4 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB5 ibias5 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB6 ibias6 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB7 ibias7 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMPB8 ibias8 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 
 * vcm, 0.45 V below vdd
 * five nfet units, 10 uA, through 45 kOhm from vdd

@@ -30,7 +30,7 @@ XDT itune itune vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd
 XNL vbp itune vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.6 L=2 nf=1 ad=3.9 as=3.9 pd=28 ps=28
 
-* gate capacitors, 1.46 pF MIM each
+* gate capacitors, 2.3 pF MIM each (ngspice ac, tt)
 * They set the core loop's crossover, and as MIM they follow the node
 * capacitors over the corners, as the lag at the cutoff must.
 XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=34 L=34

@@ -4,26 +4,24 @@
 
 * triode pair, sources joined at t
 * lvt pfets, gates at vss, wells on t: no body effect, Vov 0.9-1.3 V
-* W/L 10: V_DS 0.13 V at I1 = 102 uA (tt) [sizing: triode]
+* W/L 13: V_DS 0.11 V at I1 = 105 uA (tt)
 XM13 x1 vss t t sky130_fd_pr__pfet_01v8_lvt W=20 L=1.5 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 XM14 x2 vss t t sky130_fd_pr__pfet_01v8_lvt W=20 L=1.5 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 
 * tail 2 I1
-* The tail is a current source, so the pair's sum is constant and its V_DS
-* follows the replica bias (proportional to temperature).
-* 25 x the 5 uA pfet line, about 130 uA
+* A current source, so the pair's sum is constant; its current comes from
+* the triode replica of lwt_bias, and the pair's V_DS follows the replica's,
+* proportional to temperature. 35 x the pfet line, 210 uA at tt
 XMT t vpb vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=8 ad=51 as=58 pd=400 ps=470
-* resistive share, about 80 uA: the core's common-mode loop at code 0
-XRT vdd t vss sky130_fd_pr__res_high_po W=2 L=40
 * common-mode branch: t follows the X nodes in common mode only, and this
-* R-C gives them a conductance above 12 MHz, where the common-mode loop of
-* the core crosses at full code; 13 pF nfet gate capacitor
-XRC t tc vss sky130_fd_pr__res_high_po W=2 L=6
-XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=80 L=20 nf=1 ad=23 as=23 pd=161 ps=161
+* R-C (1.5 kOhm, 27 pF) gives them the conductance that the core's
+* common-mode loop needs above 4 MHz; in differential mode t stands still
+XRC t tc vss sky130_fd_pr__res_high_po W=2 L=9
+XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=170 L=20 nf=2 ad=23 as=23 pd=161 ps=161
 
 * amplifiers, biased from the I_t lines
-XA1 x1 inp g1 vbn vbp vcn vcp vdd vss lwt_vicore_amp
-XA2 x2 inn g2 vbn vbp vcn vcp vdd vss lwt_vicore_amp
+XA1 x1 inp g1 vbn vbp ibias vpb vcn vcp vdd vss lwt_vicore_amp
+XA2 x2 inn g2 vbn vbp ibias vpb vcn vcp vdd vss lwt_vicore_amp
 
 * bias lines from ibias
 * nfet diode, 5 uA at tt (the replica current of lwt_bias)
@@ -40,6 +38,7 @@ XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12
 * sit at vdd less the drop of XB4A (W/L an eighth), whatever the code; a
 * fixed gate let the fold nodes fall onto the input pair at code 0, fast_hot.
 XB3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
+XB3F vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XB4A vp1 vcp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 * vcn: narrow nfet diode, the amplifiers' nfet cascode gate
@@ -53,9 +52,11 @@ Cwt t vss 10f
 Cwb ibias vss 10f
 .ends lwt_vicore
 
-.subckt lwt_vicore_amp vp vm out vbn vbp vcn vcp vdd vss
+.subckt lwt_vicore_amp vp vm out vbn vbp vbf vpf vcn vcp vdd vss
 * tail, 3.9 x the itune diode: 50 uA at full code
 XT ts vbn vss vss sky130_fd_pr__nfet_01v8 W=46.9 L=0.5 nf=4 ad=6.8 as=8.5 pd=54 ps=68
+* fixed share, 2 x ibias, so that the loops stay fast at code 0
+XTF ts vbf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.3 as=2.3 pd=17 ps=17
 * input pair, nfet: low mismatch slope at the high input common mode
 * 48 um2 each: 0.7 mV for the pair [sizing: amplifier]
 XI1 f1 vp ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
@@ -63,6 +64,10 @@ XI2 f2 vm ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
 * fold sources, 2.93 x the pfet line: the pair's 25 uA and 12.5 uA more
 XS1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
 XS2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
+* fixed share, 3 x ibias: each fold carries more than the whole fixed tail,
+* or the cell has a second operating point at code 0
+XSF1 f1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=2 ad=6.4 as=12.8 pd=48 ps=96
+XSF2 f2 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=2 ad=6.4 as=12.8 pd=48 ps=96
 * pfet cascodes
 XN1 od vcp f1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 XN2 out vcp f2 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25

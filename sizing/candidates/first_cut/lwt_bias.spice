@@ -32,77 +32,36 @@ XMPR2 pr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58
 * lvt cascode W/L 20 per unit: unit V_SD 0.42-0.56 V [sizing: pfet unit]
 XMPRC vbp vbp pr vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* triode replica, the cells' I1 reference
-* An amplifier holds one finger of the cells' triode device at a V_SD of
-* three of the vcm chain's ten segments, with the triode pairs' own V_SG
-* (gate at rg, seven segments above vss); its current sets every cell's
-* triode tail, so the cells' V_DS follows the chain and not the devices.
-XMBR rs rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pass device and the current master q
-XMBP rs ro q vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMBQ q q vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* followers at current densities 64 apart: the loop holds vdd - rs at
-* n U_T ln 64, proportional to temperature
-XMF1 vdd rs rsd vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=4 ad=10 as=12 pd=70 ps=80
-XMF1B rsd iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF2 vdd vdd rvd vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF2B rvd iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* amplifier: nfet pair, rs on the mirror's diode side, so ro rises with rs
-XMO1 oa rsd ot vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMO2 ro rvd ot vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMOM1 oa oa vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOM2 ro oa vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, two nfet reference units, 4 uA
-XMOT1 ot iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOT2 ot iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dominant pole at ro
-XCO ro vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-* rg: 10 uA (two pfet units of vbp) into seven segments of the chain's resistor
-XMPG1 pg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMPG2 pg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMPGC rg vbp pg vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRG1 rg rg1 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRG2 rg1 rg2 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRG3 rg2 rg3 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRG4 rg3 rg4 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRG5 rg4 rg5 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRG6 rg5 rg6 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRG7 rg6 vss vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-* copy of q into the pfet line ra that feeds the ibias pins
-XMQ1 ra q vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMBA ra ra vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ibias1..8, one pfet unit and its cascode each
+XMPB1 pb1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC1 ibias1 vbp pb1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB2 pb2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC2 ibias2 vbp pb2 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB3 pb3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC3 ibias3 vbp pb3 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB4 pb4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC4 ibias4 vbp pb4 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB5 pb5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC5 ibias5 vbp pb5 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB6 pb6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC6 ibias6 vbp pb6 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB7 pb7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC7 ibias7 vbp pb7 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPB8 pb8 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPBC8 ibias8 vbp pb8 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ibias1..8, 0.58 of the replica current each
-XMPB1 ibias1 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB2 ibias2 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB3 ibias3 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB4 ibias4 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB5 ibias5 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB6 ibias6 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB7 ibias7 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMPB8 ibias8 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-
-* vcm, 0.45 V below vdd
-* five nfet units, 10 uA, through 45 kOhm from vdd
-XMNV1 nv iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNV2 nv iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNV3 nv iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNV4 nv iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNV5 nv iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNVC vcm iref nv vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* w=1.41, ten segments of 4.5 kOhm
-XRV1 vdd rv1 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV2 rv1 rv2 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV3 rv2 rv3 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV4 rv3 rv4 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV5 rv4 rv5 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV6 rv5 rv6 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV7 rv6 rv7 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV8 rv7 rv8 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV9 rv8 rv9 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRV10 rv9 vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-* 3.2 pF MIM to vdd, which vcm follows
-XCV vcm vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* vcm, 10 uA into a high-po resistor
+* two pfet units of vbp
+XMPV1 pv vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPV2 pv vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPVC vcm vbp pv vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* w=1.41, four segments, 25.5 kOhm: l centres vcm in 0.22-0.29 V [sizing: vcm]
+XRV1 vcm rv1 vss sky130_fd_pr__res_high_po w=1.41 l=26.5
+XRV2 rv1 rv2 vss sky130_fd_pr__res_high_po w=1.41 l=26.5
+XRV3 rv2 rv3 vss sky130_fd_pr__res_high_po w=1.41 l=26.5
+XRV4 rv3 vss vss sky130_fd_pr__res_high_po w=1.41 l=26.5
+* 3.2 pF MIM, a pole near 2 MHz with the resistor
+XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * iunit, 20 uA into the DAC's reference
 * four pfet units: the DAC's 16 pF line charges in 0.6-0.7 us [sizing: dac line, iunit]

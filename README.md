@@ -5,106 +5,121 @@ direct-conversion receiver: a third-order Butterworth Gm-C lowpass whose
 cutoff follows a 7-bit code from 650 kHz (code 0) to 20 MHz (full code) at
 every corner, in SKY130 at 1.62-1.98 V and -20 to 85 C. Its transconductor
 is a triode-MOS V-I core held in a feedback loop, followed by a weak-
-inversion translinear multiplier scaled by the tune current, so that
-Gm = F I_tune / V_cm (the technique of "A Wide Tuning Range Gm-C Filter for
-Multi-Mode CMOS Direct-Conversion Wireless Receivers", Lo, Hung and Ismail,
-IEEE Journal of Solid-State Circuits, 2009, Sections II-III).
+inversion translinear multiplier scaled by the tune current, so that Gm is
+proportional to I_tune (the technique of "A Wide Tuning Range Gm-C Filter
+for Multi-Mode CMOS Direct-Conversion Wireless Receivers", Lo, Hung and
+Ismail, IEEE Journal of Solid-State Circuits, 2009, Sections II-III).
 
-This release is the first cut, with every block as transistors (schematic)
-and every bench of the locked rows in place, judged at the four locked
-corners (tt, slow_cold, slow_hot and fast_hot). It adds three records that
-run outside CI: `make cell-budget` judges one cell of each candidate
-transconductor against the cell budgets at the four corners,
-`make code-sweep` follows the cutoff over nine codes at tt, and
-`make crossings` runs the shortest benches at the 16 crossings of process,
-supply, temperature and passives. The first cut and three redesigned
-transconductors are compared in `doc/notes/cell-candidates.md`. The
-redesigned transconductor is not yet in the filter, and the filter still
-misses rows at the corners. The drawn transconductor and the Verilog-A
-model are not built yet. What is not met or not built is listed in
-`signoff/pending`.
+This release replaces the first cut's transconductor with the
+complementary cell:
+- an nfet quad;
+- an lvt pfet triode pair whose tail current comes from a triode replica in
+  lwt_bias;
+- nfet core amplifiers biased from I_t;
+- cross-coupled feed-forward capacitors.
+
+The ladder has no lead resistors, and the ladder common mode sits 0.45 V
+below vdd. Every block is transistors (schematic), and every bench of the
+locked rows is in place. The filter is judged at the four locked corners
+(tt, slow_cold, slow_hot and fast_hot).
+
+Of the locked rows that have a bench, it meets every one at every corner
+except two:
+- noise at slow_hot and fast_hot;
+- the function mask at slow_hot.
+
+The drawn transconductor and the Verilog-A model are not built yet. What
+is not met or not built is listed in `signoff/pending`. The first cut is
+kept, as a record, in `sizing/candidates/first_cut`. The move is described
+in `doc/notes/c-in-filter.md`.
 
 ## Block diagram
 
 ```
- iref 10 uA ->+----------+  vcm (0.25 V, also to the mixer)
+ iref 10 uA ->+----------+  vcm (vdd - 0.45 V, also to the mixer)
               | lwt_bias |-----------------------------------------------+
  tune[6:0] -->| lwt_dac7 |  itune 1..8 ((code+1) x 0.1 uA), ibias 1..8   |
-              +----------+-------------+---------------------------------+
+              +----------+  (ibias: copies of the triode replica)        |
                                        | (to each of the eight cells)
  inp/inn -500R-> Gin1 --+
                  Gin2 --+-> node 1 --> G12 --> node 2 --> G23 --> node 3 -> outp/outn
                   Gs <--+ (self)  <-- G21 <--+  <-- G32 <--+     GL (self)  PGA 1 pF
-              C1 + lead R        C2 + lead R        C3 + lead R (+ 1 pF)
+                 C1 (MIM)           C2 (MIM)          C3 (MIM, + 1 pF)
 
  lwt_gm (one of eight identical cells):
-   lwt_vicore: two folded-cascode amplifiers force each triode drain X to its
-               input; triode pair M13/M14 (gates at vdd)
-   lwt_mult:   translinear quad M1-M4 (one W/L), source device M17, 2 I_t tail,
-               pfet cascodes, the cell's I_t bias lines
-   lwt_cmfb:   fixed sink pair (0.4 I_t) and a CMFB-driven pair; two pfet pairs
-               (outp, outn against vcm) with split-drain injection and a D2 mirror
+   lwt_vicore: two folded-cascode nfet-input amplifiers force each triode
+               drain X to its input; lvt pfet triode pair M13/M14 (gates at
+               vss) on a current-source tail, R-C common-mode branch
+   lwt_mult:   nfet translinear quad M1-M4 (one W/L), source device M17,
+               2 I_t tail, cascodes, the cell's I_t lines, gate capacitors
+   lwt_cmfb:   fixed pfet source pair (0.4 I_t) and a CMFB-driven lvt pair;
+               two nfet sense pairs (outp, outn against vcm), split-drain
+               injection and a D2 mirror
+   feed-forward MIM from each input to the opposite quad gate
 ```
 
 Files: `cells/` (one block a file: lwt_lpf3, lwt_gm, lwt_vicore, lwt_mult,
-lwt_cmfb, lwt_bias, lwt_dac7), `sizing/` (Python sizing from block runs),
-`benches/` (plain ngspice decks, one a row family), `measure/` (Python
-measurement code: -3 dB, coherent IM3, mask, offset, settling), `tests/`
-(pytest; `tests/cases/` inputs written here, `tests/faults/` planted bugs),
-`signoff/` (filter.toml, the copy of the locked limits, the pending list),
-`doc/` (datasheet, the review table `doc/design_review.rst`, notes on design
-failures, plots).
+lwt_cmfb, lwt_bias, lwt_dac7), `sizing/` (Python sizing from block runs, and
+the candidate cells in `sizing/candidates/`), `benches/` (plain ngspice
+decks, one a row family), `measure/` (Python measurement code: -3 dB,
+coherent IM3, mask, offset, settling), `tests/` (pytest; `tests/cases/`
+inputs written here, `tests/faults/` planted bugs), `signoff/` (filter.toml,
+the copy of the locked limits, the pending list), `doc/` (datasheet, the
+review table `doc/design_review.rst`, notes on design failures, plots).
 
 ## Results at the four locked corners (schematic)
 
 Every figure below comes from the schematic (no layout is drawn yet), from
-`signoff run signoff/filter.toml` of this release. The corners are tt
-(1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and MIM high),
-slow_hot (ss, 1.62 V, 85 C, resistors and MIM high) and fast_hot (ff,
-1.98 V, 85 C, resistors and MIM low). A figure in bold misses its limit,
-and "-" marks a corner at which the row is not judged. The rows that are
-not met are listed with their reasons in `signoff/pending`.
+`signoff run signoff/filter.toml` of this release. The corners are:
+- tt (1.8 V, 27 C);
+- slow_cold (ss, 1.62 V, -20 C, resistors and MIM high);
+- slow_hot (ss, 1.62 V, 85 C, resistors and MIM high);
+- fast_hot (ff, 1.98 V, 85 C, resistors and MIM low).
+
+A figure in bold misses its limit, and "-" marks a corner at which the row
+is not judged. The rows that are not met are listed with their reasons in
+`signoff/pending`.
 
 | row | tt | slow_cold | slow_hot | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| fc at code 0, kHz | 220 | 190 | 162 | 315 | <= 650 | met |
-| fc at code 127, MHz | 27.6 | 21.6 | **11.8** | 31.2 | >= 20 | missed |
-| fc at code 127, stretch, MHz | 27.6 | **21.6** | **11.8** | 31.2 | >= 25 | missed (stretch) |
-| gain at 2 fc below dc, code 0, dB | 19.7 | 19.4 | 19.2 | 20.7 | >= 15 | met |
-| gain at 2 fc below dc, code 127, dB | 17.8 | 19.8 | **7.6** | 28.6 | >= 15 | missed |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -39.0 | **-32.5** | -44.7 | **-29.5** | <= -35 | missed |
-| IM3, stretch, dBc | **-39.0** | **-32.5** | **-44.7** | **-29.5** | <= -45 | missed (stretch) |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | **87.5** | **87.4** | **114.3** | **90.8** | <= 60 | missed |
-| offset sigma, 30 samples, code 0, mV | **5.87** | - | - | - | <= 5 | missed |
-| offset sigma, 30 samples, code 127, mV | **5.94** | - | - | - | <= 5 | missed |
-| supply current, code 127, mA | 5.76 | - | - | - | <= 6 | met |
-| function mask margin, typical corner, dB | 0.98 | - | - | - | >= 0 | met |
-| function mask margin, every corner, dB | 0.98 | 0.75 | **-1.08** | **-0.40** | >= 0 | missed |
-| start-up settling, code 0, us | 14.2 | 19.2 | 12.7 | 10.6 | <= 20 | met |
-| start-up settling, code 127, us | 0.79 | 1.06 | 0.91 | 0.59 | <= 20 | met |
-| common-mode loop margin, worst node, code 0, deg | 48.6 | 50.2 | 47.8 | 48.9 | >= 45 | met |
-| common-mode loop margin, worst node, code 127, deg | 76.3 | 86.6 | 79.1 | 72.4 | >= 45 | met |
-| core loop margin, both loops, code 0, deg | 47.3 | 51.8 | **38.8** | 53.0 | >= 45 | missed |
-| core loop margin, both loops, code 127, deg | 53.9 | 60.6 | 45.6 | 58.3 | >= 45 | met |
-| core loop margin, common mode (project row), code 0, deg | 82.8 | 91.9 | 80.4 | 74.0 | >= 45 | met |
-| core loop margin, common mode (project row), code 127, deg | 79.4 | 91.1 | 77.2 | 71.9 | >= 45 | met |
+| fc at code 0, kHz | 352 | 314 | 233 | 358 | <= 650 | met |
+| fc at code 127, MHz | 36.2 | 30.7 | 20.9 | 36.1 | >= 20 | met |
+| fc at code 127, stretch, MHz | 36.2 | 30.7 | **20.9** | 36.1 | >= 25 | missed (stretch) |
+| gain at 2 fc below dc, code 0, dB | 25.4 | 25.2 | 24.9 | 25.4 | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 28.8 | 21.4 | 17.2 | 28.8 | >= 15 | met |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -47.0 | -39.6 | -41.5 | -50.3 | <= -35 | met |
+| IM3, stretch, dBc | -47.0 | **-39.6** | **-41.5** | -50.3 | <= -45 | missed (stretch) |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 | 59.6 | **77.8** | **67.1** | <= 60 | missed |
+| offset sigma, 30 samples, code 0, mV | 4.05 | - | - | - | <= 5 | met |
+| offset sigma, 30 samples, code 127, mV | 2.91 | - | - | - | <= 5 | met |
+| supply current, code 127, mA | 5.84 | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.39 | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.39 | 0.15 | **-0.27** | 0.56 | >= 0 | missed |
+| start-up settling, code 0, us | 11.0 | 15.2 | 9.7 | 7.3 | <= 20 | met |
+| start-up settling, code 127, us | 2.2 | 3.0 | 2.8 | 1.9 | <= 20 | met |
+| common-mode loop margin, worst node, code 0, deg | 50.7 | 54.3 | 53.2 | 52.0 | >= 45 | met |
+| common-mode loop margin, worst node, code 127, deg | 50.9 | 50.8 | 51.7 | 54.3 | >= 45 | met |
+| core loop margin, both loops, code 0, deg | 57.7 | 52.4 | 53.4 | 59.5 | >= 45 | met |
+| core loop margin, both loops, code 127, deg | 55.7 | 46.7 | 48.5 | 58.4 | >= 45 | met |
+| core loop margin, common mode (project row), code 0, deg | 57.7 | 52.4 | 53.4 | 59.5 | >= 45 | met |
+| core loop margin, common mode (project row), code 127, deg | 60.8 | 51.0 | 61.6 | 64.2 | >= 45 | met |
 | DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
 | model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
 
-The gain at twice the cutoff (atten_2fc) and the core loop margin
-(core_loop_pm) are each one locked row over both end codes, and each is
-missed because one code misses at slow_hot. The stretch rows are printed
-and do not fail a run.
+The stretch rows are printed and do not fail a run.
 
-Other figures from the same run: the dc gain is -1.8 dB (code 0) and
--2.4 dB (code 127) at tt, and -1.9 and -2.4 dB at slow_hot. The response
-peaks 0.04 dB (code 0) and 0 dB (code 127) at tt and 8.9 dB at fast_hot,
-code 127. The cell's Gm lags 27 deg at 20 MHz at tt and 25.6 deg at
-slow_hot (core_loop, phase_err_deg). Two records at tt give the rest. The
-cell's Gm is 317 uS at full code and 4.0 uS at code 0, with Gm/(F I_t/V_cm)
-0.97 at full code and 1.38 at code 0 (make gm-sweep). At code 64 fc is
-9.15 MHz with 15.99 dB at twice the cutoff (make code-sweep). The datasheet,
-`doc/datasheet.md`, gives the figures by corner.
+Other figures from the same run:
+- The dc gain is -0.81 dB (code 0) and -0.46 dB (code 127) at tt.
+- At full code the response peaks 4.0 dB at tt and 4.2 dB at fast_hot,
+  and it does not peak at slow_cold or slow_hot.
+- The cell's Gm lags 17-19 deg at 20 MHz over the corners (core_loop,
+  phase_err_deg).
+- The supply current at code 127 is 4.51, 5.13 and 7.27 mA at slow_cold,
+  slow_hot and fast_hot (startup bench). The row is judged at tt.
+
+At code 64, tt, fc is 18.8 MHz with 28.0 dB at twice the cutoff
+(`make code-sweep`). The datasheet, `doc/datasheet.md`, gives the figures
+by corner and the ports.
 
 ## Benches
 
@@ -137,7 +152,7 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | | | vcm_v | V | vcm pin at 25 us |
 | function | whole filter from power-up as in startup, three tones at 1, 10 and 150 MHz of 50 mVpp differential each, coherent 1 us window after 3 us | g1_db, g10_db, g150_db | dB | gain at each tone from the source voltages, ahead of the 500 ohm (measure.mask) |
 | | | mask_db | dB | min(1 - abs(g10 - g1), g1 - g150 - 20) |
-| dac | lwt_bias and lwt_dac7 into models of the eight itune lines (lwt_mult, lwt_cmfb) and eight ibias lines (lwt_vicore): operating point, 4 us start-up, compliance sweep, code sweep | itune_ua, ibias_ua | uA | cell 1's itune and ibias currents |
+| dac | lwt_bias and lwt_dac7 into models of the eight itune lines (lwt_mult, lwt_vicore, lwt_cmfb) and eight ibias lines (lwt_vicore): operating point, 4 us start-up, compliance sweep, code sweep | itune_ua, ibias_ua | uA | cell 1's itune and ibias currents |
 | | | itune_err_pct | % | itune_ua against (code + 1) x 0.1 uA |
 | | | itune_spread_pct, ibias_spread_pct | % | (max - min)/mean over the eight cells |
 | | | itune_pin_v | V | cell 1's itune pin level |
@@ -151,11 +166,11 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | | | idac_ua_c0, idac_ua_c1, idac_ua_c63, idac_ua_c64, idac_ua_c127 | uA | DAC current at each code |
 | | | dnl_63_64_lsb | LSB | step from code 63 to 64 against (I(127) - I(0))/127, less one |
 | | | t90, it1_0, it1_lo, it1_hi | s, A | intermediate measures |
-| core_loop | one lwt_gm built from its blocks on node 1's load, both core loops broken at the amplifier outputs, loop gain by double injection, differential and common mode; then Gm with the outputs held at vcm | pm_deg | deg | smaller phase margin of the two modes |
+| core_loop | one lwt_gm built from its blocks on node 1 (its MIM, three more cells' outputs, two cells' inputs), both core loops broken at the amplifier outputs, loop gain by double injection, differential and common mode; then Gm with the outputs held at vcm | pm_deg | deg | smaller phase margin of the two modes |
 | | | pm_dm_deg, pm_cm_deg | deg | differential and common-mode margins |
 | | | ugf_hz, ugf_cm_hz | Hz | their unity-gain frequencies |
 | | | phase_err_deg | deg | lag of Gm at 20 MHz against its phase at 100 kHz |
-| | | tail_vsd_v | V | V_SD of the quad's 2 I_t tail |
+| | | tail_vds_v | V | V_DS of the quad's 2 I_t tail (an nfet) |
 | | | amp_out_v | V | core amplifier output, the quad's gate level |
 | cm_loop | each ladder node with its cells, the CMFB sense inputs of the node's cells broken together by one injection source a side | pm_deg | deg | smallest of the three margins |
 | | | pm1_deg, pm2_deg, pm3_deg | deg | margin at nodes 1, 2 and 3 |
@@ -176,8 +191,12 @@ figure failed, and then exits non-zero. `python3 benches/crossings.py
     make sim      # the main job: the filter's AC response (both end codes) and function at tt
     make test     # the tests: pytest, then signoff run on the whole configuration, then the pending list
 
-`make sizing` reruns the sizing scripts, `make gm-sweep` the one-cell Gm
-sweep, `make plots` the datasheet's curves. `make cell-budget` runs one
+`make sizing` reruns the node-capacitor sizing on the released cell
+(sizing/ladder_corners.py) and the DAC and mirror sizing
+(sizing/dac_bias.py). `make sizing-first-cut` and `make gm-sweep` rerun the
+first cut's cell and ladder sizing and its Gm sweep on its copies in
+`sizing/candidates/first_cut`. `make plots` remakes the datasheet's
+curves. `make cell-budget` runs one
 cell of each candidate in `sizing/candidates/` at the four locked corners
 (sizing/cell_budget.py), and `make code-sweep` and `make crossings` are the
 two records described under Benches.

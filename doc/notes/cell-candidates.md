@@ -1,11 +1,13 @@
 # Transconductor candidates
 
-The filter in this release still uses the first-cut lwt_gm. Four cells were
-compared on the cell budgets before the filter is rebuilt, and none of them
-is yet good enough at all four locked corners to replace it. Candidate C is
-the direction for the rebuild. Its noise, offset, IM3 and loop margins meet
-or approach the cell budgets, while its excess phase and Gm still move too
-much over the corners for a lead-free ladder.
+Four cells were compared on the cell budgets before the filter was
+rebuilt. Candidate C was chosen. Its noise, offset, IM3 and loop margins met
+or approached the cell budgets, while its excess phase and Gm still moved
+over the corners. C then went into the filter with the changes of
+doc/notes/c-in-filter.md, and it is the released cell in cells/. The
+folders in sizing/candidates keep each candidate as it was judged here,
+and C at its last cell-level iteration. sizing/candidates/released points
+at cells/ (figures at the end of this note).
 
 All figures below come from `make cell-budget` (sizing/cell_budget.py on
 each sizing/candidates/*/candidate.toml). Each is one cell on the schematic
@@ -20,7 +22,7 @@ Gm and the MIM corner.
 
 | candidate | what changes |
 |---|---|
-| first_cut | the released cell: pfet quad of 600 um2 a device, triode pair at V_X = vcm = 0.25 V, folded-cascode core amplifiers |
+| first_cut | the first cut (released before this one): pfet quad of 600 um2 a device, triode pair at V_X = vcm = 0.25 V, folded-cascode core amplifiers |
 | amp_change (A) | the first cut with simple pfet-pair core amplifiers (nfet mirror load, 40 uA tail, wells at vdd) |
 | constant_sum (B) | pfet quad of 1000 um2, triode pair with a tail current source, ladder common mode 0.45 V, lvt core amplifier pairs, sinks in strong inversion |
 | complementary (C) | nfet quad of 200 um2 (a third of the mismatch slope), lvt pfet triode pair with a tail from a triode replica in lwt_bias, ladder common mode vdd - 0.45 V, nfet core amplifiers biased from I_t, an R-C branch on the triode tail node, and cross-coupled capacitors from each input to the other side's quad gates |
@@ -65,7 +67,10 @@ at high frequency, which cancels most of the core loop's lag. Noise falls
 to 35-46 nV/rtHz, offset to 3.0 and 2.2 mV and IM3 to -54 dBc or better,
 with every core-loop margin at 50 deg or more.
 
-## Why C is not in the filter yet
+## Why C was not put in the filter at first
+
+This section is the record of the cell-level judgement. The filter-level
+work that followed is in doc/notes/c-in-filter.md.
 
 The capacitors cancel the lag only where gm1/g_t, the quad's gm over the
 triode's conductance, has its tt value. In C it moves from 2.5 at fast_hot
@@ -89,9 +94,8 @@ triode device, did not track. Its pair left weak inversion at some corners,
 its narrow replica did not match the wide triode fingers, and the resistive
 tail share added current that does not follow the replica.
 
-A second replica, lwt_bias_replica_amp.spice in the same folder, holds one
-2 um finger of the triode device with an amplifier, at the triode pair's
-V_SG. The amplifier's inputs are two nfet followers at current densities
+The second replica, now C's lwt_bias.spice, holds one 2 um finger of the
+triode device with an amplifier, at the triode pair's V_SG. The amplifier's inputs are two nfet followers at current densities
 64 apart, so the loop holds the replica's V_SD at n U_T ln 64. One cell
 with this bias block (ngspice operating point, schematic, C's other files
 as committed) read these figures:
@@ -127,3 +131,27 @@ carried the resistor's corner, so Gm fell by a quarter at the slow corners.
 - A resistor from the tail node to a reference tap of the vcm divider took
   the cells' current into the divider and moved vcm by 60 mV for one cell.
   That reference was dropped.
+
+## The released cell
+
+One cell of cells/ as released (`python3 sizing/cell_budget.py
+sizing/candidates/released/candidate.toml`, schematic, ideal bias currents
+at the levels that cells/lwt_bias gives in the dac bench of this release's
+signoff run), tt / slow_cold / slow_hot / fast_hot:
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| noise at 2 MHz, nV/rtHz | 41.2 | 41.3 | 53.7 | 44.8 |
+| IM3, 2 x 0.1 V peak, dBc | -69.9 | -53.4 | -61.5 | -63.9 |
+| Gm at code 127, uS | 649 | 634 | 509 | 587 |
+| lag at the scaled full-code cutoff, deg | 8.3 | 2.4 | -0.6 | 9.9 |
+| core loop margin dm / cm, code 0, deg | 71.7 / 56.0 | 64.0 / 53.1 | 70.4 / 50.4 | 72.8 / 57.6 |
+| core loop margin dm / cm, code 127, deg | 61.0 / 64.4 | 53.5 / 59.6 | 55.6 / 63.6 | 63.1 / 64.8 |
+| triode V_DS, code 127, V | 0.157 | 0.135 | 0.189 | 0.193 |
+| cell supply current, code 127, uA | 675 | 517 | 583 | 845 |
+
+Offset at tt: sigma 4.76 mV at code 0 and 3.45 at code 127 over 20 seeds
+(3.69 and 2.85 summed from the devices). The CMFB-driven sources lead at
+code 0 and the quad at code 127. These loop margins are the cell's on an
+ideal 4.8 pF load. The filter's core_loop bench, with the cell on node 1
+among its neighbours, reads less (46.7 deg at slow_cold, code 127).

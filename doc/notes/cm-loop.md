@@ -1,5 +1,9 @@
 # Common-mode loop margin at node 1, code 0
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 **Failure.** At code 0 the common-mode loop of node 1, which carries four
 cells' CMFB, read 34 deg, and node 3 read 46 deg at code 127
 (benches/cm_loop.sp, tt, schematic). The row wants 45 deg at both end

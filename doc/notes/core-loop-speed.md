@@ -1,5 +1,9 @@
 # The core loop is too slow for an offset-sized quad
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 **Failure.** The first cell (quad M1-M4 at 1566 um2 each, amplifier input
 pairs at 20 uA) had a Gm(jw) with a linear phase lag of 3.5 deg per MHz,
 a delay of about 10 ns. That is 36 deg at 10 MHz, where the plan budgets

@@ -1,8 +1,10 @@
 # Attempts on the rows still missed
 
 This note records, row by row, what was tried to close the rows that the
-filter still misses at the four locked corners, with the figure each attempt
-reached. The filter figures are from this release's `signoff run
+filter missed at the four locked corners, with the figure each attempt
+reached. Attempt 4 of each row is the complementary cell built into the
+filter, which is this release (doc/notes/c-in-filter.md); its figures are
+from this release's `signoff run signoff/filter.toml` (schematic). The filter figures are from this release's `signoff run
 signoff/filter.toml` on the schematic (the first-cut cell). The cell
 figures are from `make cell-budget` (one cell, schematic, ideal bias
 currents; doc/notes/cell-candidates.md). The ladder figures are from
@@ -26,9 +28,20 @@ whether the approach can work, but it does not measure the row.
    slow_hot figure follows C's low Gm there (551 uS against 748 at tt), the
    same tracking fault that keeps C out of the filter.
 
-Still missed. Reaching 60 at slow_hot needs C's Gm held at its tt value at
-slow_hot, which the replica bias of cell-candidates.md is meant to do, or
-about 25 % more current in the quad.
+4. Candidate C in the filter (this release): 59.8 / 59.6 / 77.8 / 67.1
+   nV/rtHz. One released cell reads 41.2 / 41.3 / 53.7 / 44.8 (`python3
+   sizing/cell_budget.py sizing/candidates/released/candidate.toml`), so the
+   filter's ratio is about 1.45. The quad's four devices carry 58-72 % of
+   the cell's noise power. The triode pair's V_DS, widened from 0.11 to
+   0.16 V at tt so that IM3 holds (c-in-filter.md), costs Gm per unit of
+   I_t (Gm is about I_t/V_DS), and the supply current at tt has 0.16 mA
+   left for more I_t.
+
+Met at tt and slow_cold, still missed at slow_hot and fast_hot. At
+slow_hot the replica makes V_DS 0.19 V against 0.16 at tt (proportional to
+temperature) and Gm falls to 509 uS against 649. Closing the row needs
+either less V_DS at the hot corners, which costs IM3, or about 30 % more
+quad current, which the supply current row does not allow.
 
 ## Offset (sigma at most 5 mV, 30 samples, tt)
 
@@ -40,9 +53,8 @@ about 25 % more current in the quad.
    their code-0 share, and the quad, at 200 um2 nfet devices, are the
    largest parts.
 
-Still missed by the filter, which keeps the first cut. C would meet the row
-by this estimate, and the 30-sample run must confirm it once C is in the
-filter.
+4. Candidate C in the filter (this release): 4.05 mV at code 0 and 2.91 at
+   code 127 (30 samples, tt). Met.
 
 ## IM3 (at most -35 dBc) and function (mask margin at least 0 dB)
 
@@ -58,9 +70,19 @@ filter.
 3. Candidate C (cell IM3 -54 to -72 dBc) in the ladder model: slow_cold
    over-damped (15 MHz, 14.6 dB) and fast_hot with 6 dB of peaking.
 
-Still missed. The cell's linearity is no longer the limit. The ladder's
-shape over the corners is, and it waits for the lag tracking of
-cell-candidates.md.
+4. Candidate C in the filter (this release): IM3 -47.0 / -39.6 / -41.5 /
+   -50.3 dBc, met at every corner. The first integrated cell read -6 to -11
+   dBc at tt, because the core lost its loop bandwidth on one side at a
+   0.2 V input. The triode pair's wider V_DS fixed it (c-in-filter.md).
+   Mask margin 0.39 / 0.15 / -0.27 / 0.56 dB: met at three corners. At
+   slow_hot the 10 MHz tone is 1.27 dB below the 1 MHz tone. The cell
+   leads there (its Gm phase is +0.6 deg at the cutoff, against an 8 deg lag
+   at tt, cell budget), so the ladder is over-damped and droops early. More
+   lag at slow_hot alone would need the cell's phase to track the
+   temperature the other way, and the feed-forward capacitors that set it
+   are fixed.
+
+IM3 is met. The function row is still missed at slow_hot only.
 
 ## fc_full, atten_2fc and core_loop_pm at slow_hot (the corner added to the lock)
 
@@ -69,4 +91,10 @@ it reads 11.8 MHz, 7.6 dB at code 127, and a core-loop margin of 38.8 deg at
 code 0 (first-cut filter, signoff run). The first two come from the lead
 resistors (review M1). Candidate A's amplifier raises the code-0 margin at
 slow_hot to 52.9 deg (cell), and C's margins are 50 deg or more at every
-corner (cell). Neither cell is in the filter.
+corner (cell).
+
+Attempt 4, candidate C in the filter with a lead-free ladder (this
+release): the slow_hot cutoff is 20.9 MHz and the gain at twice the cutoff
+17.2 dB. The core-loop margin is 53.4 deg at code 0 and 48.5 at code 127.
+All three rows are met at every corner. The cutoff at slow_hot keeps
+0.9 MHz of margin.

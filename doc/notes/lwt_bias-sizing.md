@@ -1,5 +1,12 @@
 # lwt_bias: mirrors, vcm and the tune fan-out
 
+*Partly the first cut.* The reference, the pfet and nfet units, the iunit
+and itune lines and the start-up described here are in the released
+lwt_bias. Its vcm (10 uA through 45 kOhm below vdd, 1.34 V at tt) and its
+ibias pins (copies of a triode replica's current) replaced the 0.25 V vcm
+string and the 5 uA ibias units described here (doc/notes/c-in-filter.md;
+the first cut's block is in sizing/candidates/first_cut).
+
 lwt_bias derives every bias of the filter from iref (10 uA). Its outputs
 are the DAC's 20 uA reference (iunit), the fan-out of the DAC's current to
 the eight cells (itune1 to itune8, idac/4 each), their fixed 5 uA biases

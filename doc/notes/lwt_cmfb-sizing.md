@@ -1,5 +1,9 @@
 # lwt_cmfb: output sinks and common-mode feedback
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 Each output of lwt_gm sources I_t from the quad (M3/M4 in lwt_mult), and
 lwt_cmfb takes it back in two sink pairs. A fixed matched pair carries
 0.4 I_t, with its gates on the cell's nfet I_t line (vbn, the gate of

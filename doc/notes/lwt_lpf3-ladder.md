@@ -1,5 +1,9 @@
 # lwt_lpf3: the ladder and its node capacitors
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 lwt_lpf3 is a doubly terminated third-order Butterworth ladder (C1 = 1,
 L2 = 2, C3 = 1) made of eight identical lwt_gm cells. Two input cells work
 in parallel for 0 dB at dc, as in Section III of "A Wide Tuning Range Gm-C

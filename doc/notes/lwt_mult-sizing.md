@@ -1,5 +1,9 @@
 # lwt_mult: the translinear multiplier
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 lwt_mult scales the core's triode currents by the tune current. The quad
 M1-M4 has one W/L and works in weak or moderate inversion, so
 I3/I4 = I1/I2, and

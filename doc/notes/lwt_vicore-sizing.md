@@ -1,5 +1,9 @@
 # lwt_vicore: the feedback V-I core
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 Each side of lwt_vicore is a folded-cascode amplifier that forces the drain
 X of its triode device (M13, M14, gates at vdd) to the cell input. The
 triode current is then I1 = K V_X (Vov - V_X/2), with K = mu Cox W/L, and

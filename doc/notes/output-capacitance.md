@@ -1,5 +1,9 @@
 # Offset-sized fixed sinks loaded the ladder nodes
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 **Failure.** With the fixed output sink pair at the plan's 900 um2 (W=105
 L=8.5), one cell output measured 0.55 pF (sizing/ladder.py's two-port run,
 tt, schematic). Node 1 carries four outputs, so it had 2.2 pF of pins

@@ -1,5 +1,9 @@
 # A dead start with the ladder nodes at 0 V (second review, case 1)
 
+*The first cut.* This note is about the first-cut transconductor, kept in
+sizing/candidates/first_cut; the complementary cell replaced it in cells/
+in this release (doc/notes/c-in-filter.md).
+
 **Case (read from the plan).** With fixed output sinks at 0.75 I_t, the
 ladder nodes at 0 V and iref already on, node 1 gets current only from the
 two input cells (2 I_t a side) while its four cells' fixed sinks take
