@@ -10,7 +10,7 @@ costs a project figure or CI time but no locked row, and low where no
 figure moves. Where the redesign of lwt_gm answers a finding, the fix
 column gives the plan's revision ("Revision after the first cut"), and the
 status gives the figure of this release, whose filter is built from the
-complementary cell (doc/notes/c-in-filter.md); N1-N3 are findings of this
+complementary cell (doc/notes/c-in-filter.md); N1-N4 are findings of this
 release. The runs are named as follows:
 
 - "signoff run" is ``signoff run signoff/filter.toml`` of this release,
@@ -365,6 +365,17 @@ Every figure is from the schematic.
      - None: the specification states the supply current at tt and 1.8 V.
      - signoff run, startup (idd_ma at every corner).
      - Noted.
+   * - N4 under-damped ladder, cold with passives low
+     - At the crossings of -20 C with resistors and MIM low, the
+       full-code response peaks 13-22 dB at 45-48 MHz (ss and ff, 1.62
+       and 1.98 V). The low MIM shrinks the node capacitors while the cold
+       cell lags least at its cutoff.
+     - medium (no locked corner pairs cold with passives low)
+     - None yet. The feed-forward capacitors and the node capacitors must
+       be sized together for the phase spread over temperature as well as
+       the MIM corner.
+     - crossings run (doc/notes/crossings.md)
+     - open
 
 Noticed while building
 ----------------------

@@ -40,6 +40,20 @@ Gm and the MIM corner.
 | least core-loop margin, common mode, deg | 70 | 79 | -33 | 51 |
 | cell current at code 127, uA | 690 / 710 / 637 / 653 | 536 / 550 / 482 / 510 | 727 / 731 / 709 / 723 | 569 / 466 / 549 / 679 |
 
+The C column is the iteration of commit ec5d7d3. sizing/candidates/complementary
+now holds C's last cell-level iteration: the amplifier-held replica bias,
+and no resistive share in the triode tail. With the same command it reads:
+- noise 30.5 / 31.3 / 38.4 / 33.3 nV/rtHz;
+- IM3 -64.5 / -50.9 / -54.5 / -56.3 dBc;
+- Gm 922 / 818 / 725 / 857 uS at code 127;
+- lag 17.1 / 6.7 / 8.8 / 19.4 deg at fc_full;
+- offset 2.98 and 2.41 mV;
+- every core-loop margin 51.4 deg or more;
+- cell current 579 / 452 / 545 / 720 uA at code 127.
+
+That iteration went into the filter, and the filter then asked for the
+changes of doc/notes/c-in-filter.md.
+
 The filter's input noise is about 1.6 times one cell's (87.5 nV/rtHz
 against 55 for the first cut at tt), so the filter's 60 nV/rtHz needs a
 cell at about 37 and the plan's 51 at tt a cell at about 32.
