@@ -4,7 +4,7 @@ The first cut's blocks are kept in sizing/candidates/first_cut since the
 complementary cell replaced them in cells/ (doc/notes/c-in-filter.md); this
 script sizes those copies.
 
-Run: python3 sizing/gm_cell.py   (make sizing)
+Run: python3 sizing/gm_cell.py   (make sizing-first-cut)
 
 Single-device and one-cell runs at the typical corner that the comments
 beside the devices quote as [sizing: NAME]:

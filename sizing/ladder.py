@@ -1,6 +1,6 @@
 """Node capacitors and lead resistors of lwt_lpf3 from the measured cell.
 
-Run: python3 sizing/ladder.py   (make sizing)
+Run: python3 sizing/ladder.py   (make sizing-first-cut)
 
 1. Characterise one lwt_gm at the typical corner, at full code and at
    code 0, as a differential two-port: Gm(jw) (output current into held

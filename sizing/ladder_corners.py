@@ -29,16 +29,13 @@ C_WIRE = 30e-15              # estimated wire load per ladder node and side
 def two_port(itune, corner="tt", cells=None, vcm_below_vdd=None):
     """Gm, Yo, Yi of one cell against frequency, from an ngspice AC run."""
     blocks = ("lwt_vicore", "lwt_mult", "lwt_cmfb", "lwt_gm")
-    if cells:
-        folder = Path(cells).resolve()
-        gm_files = "".join(f".include {folder / b}.spice\n" for b in blocks)
-        # a candidate may bring its own bias block
-        if (folder / "lwt_bias.spice").is_file():
-            gm_files += f".include {folder / 'lwt_bias.spice'}\n" + spice.cells("lwt_dac7")
-        else:
-            gm_files += spice.cells("lwt_bias", "lwt_dac7")
+    folder = Path(cells).resolve() if cells else None
+    gm_files = spice.cells(*blocks, folder=folder)
+    # a candidate may bring its own bias block
+    if folder and (folder / "lwt_bias.spice").is_file():
+        gm_files += spice.cells("lwt_bias", folder=folder) + spice.cells("lwt_dac7")
     else:
-        gm_files = spice.cells(*blocks, "lwt_bias", "lwt_dac7")
+        gm_files += spice.cells("lwt_bias", "lwt_dac7")
     vcm = (f"Vvcm vdd vcm {vcm_below_vdd}" if vcm_below_vdd is not None
            else "Evcm vcm 0 vcmb 0 1")
     body = gm_files + f"""
