@@ -2,8 +2,9 @@
 #
 #   make sim       the filter's AC response at both end codes and its
 #                  function (power-up, three tones) at tt, through signoff
-#   make test      what CI runs: pytest, then signoff run on the whole
-#                  configuration, then the pending list
+#   make test      what CI runs: pytest, then the drawn cell from its script,
+#                  signoff run on the filter and on the drawn cell, then the
+#                  pending list
 #   make sizing    the node capacitors from the released cell at the four
 #                  locked corners, and the DAC, mirror and start-up sizing
 #   make sizing-first-cut  the first cut's cell and ladder sizing, on its
@@ -14,6 +15,10 @@
 #   make cell-budget the one-cell budget of every candidate in sizing/candidates/
 #   make crossings   the shortest benches at the 16 process, supply, temperature
 #                  and passive crossings (outside CI; build/crossings/table.md)
+#   make pin-caps  the ladder's node MIMs less the drawn cell's pin
+#                  capacitance, from the gm_cell extraction
+#   make layout    the drawn lwt_gm (build/layout/lwt_gm.gds) from layout/lwt_gm.py
+#   make layout-plot the drawn lwt_gm as doc/plots/lwt_gm_layout.png, after make layout
 #
 # signoff (the project's sign-off tool) must be on PATH; only a last line of
 # SIGNOFF PASS is signed off.
@@ -32,8 +37,9 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/gm_cell.toml
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
@@ -68,3 +74,20 @@ crossings:
 .PHONY: cell-budget
 cell-budget:
 	$(PYTHON) sizing/cell_budget.py sizing/candidates/*/candidate.toml
+
+# the drawn cell, built from its script before every signoff run
+PYTHON_EXE ?= python3
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/lwt_gm.py build/layout/lwt_gm.gds
+
+# the ladder's node MIMs from the extracted cell's pins
+.PHONY: pin-caps
+pin-caps: layout
+	signoff run signoff/gm_cell.toml --only pex
+	$(PYTHON) sizing/pin_caps.py build/signoff/gm_cell/netlists/lwt_gm.spice
+
+# the drawn cell for the datasheet
+.PHONY: layout-plot
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lwt_gm.gds lwt_gm doc/plots/lwt_gm_layout.png

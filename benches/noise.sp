@@ -56,7 +56,9 @@ Clp outp vss 1p
 Cln outn vss 1p
 
 * analysis
-* No KLU here: it breaks .noise.
+* ngspice's noise analysis refuses the KLU solver that the configuration sets
+.option sparse
+
 .control
 * density from 1.6 to 2.4 MHz, for the log
 noise v(outp,outn) Vin lin 5 1.6meg 2.4meg

@@ -41,7 +41,7 @@ Rt6 s6 tune6 1k
 
 * input through the mixer's 500 ohm a side (dc levels set below)
 Vinp sp vcm dc 0
-Vinn sn vcm dc 0
+Einn sn vcm sp vcm -1
 Rsp sp inp 500
 Rsn sn inn 500
 
@@ -55,19 +55,23 @@ Cln outn vss 1p
 * analysis
 .control
 save v(outp) v(outn) v(vcm) i(vdd)
-* zero input
-* When every method fails, ngspice falls back to a transient op, so the
-* solution is checked below before its offset counts (op_converged).
-op
-strcmp noop $curplot const
-if $noop = 0
+* zero input and 1 mV either way, in one sweep
+* Only the sweep's first point needs ngspice's full search, which on the
+* extracted cells takes most of a run; the others start from their
+* neighbour. When every method fails, ngspice falls back to a transient
+* op, so the solution is checked below before its offset counts
+* (op_converged).
+dc Vinp -0.5m 0.5m 0.5m
+strcmp nodc $curplot const
+if $nodc = 0
   echo "offset: op failed: no operating point"
   quit 1
 end
-let vod0 = v(outp) - v(outn)
-let vocm = (v(outp) + v(outn))/2
-let idd_op_ma = -i(vdd)*1000
-let cm_err_mv = abs(vocm - v(vcm))*1000
+let vodx = v(outp) - v(outn)
+let vod0 = vodx[1]
+let vocm = (v(outp)[1] + v(outn)[1])/2
+let idd_op_ma = -i(vdd)[1]*1000
+let cm_err_mv = abs(vocm - v(vcm)[1])*1000
 print vod0 vocm cm_err_mv idd_op_ma
 * A false or stuck solution draws a current outside 0.1-20 mA or loses the
 * output common mode.
@@ -88,16 +92,7 @@ if held = 0
   echo "offset: op_converged = 0: the operating point drifts in a transient"
 end
 * +1 mV and -1 mV differential
-alter Vinp dc = 0.5m
-alter Vinn dc = -0.5m
-op
-let vodp = v(outp) - v(outn)
-set pplot = $curplot
-alter Vinp dc = -0.5m
-alter Vinn dc = 0.5m
-op
-let vodm = v(outp) - v(outn)
-let gain = ({$pplot}.vodp - vodm)/2e-3
+let gain = ({$opplot}.vodx[2] - {$opplot}.vodx[0])/2e-3
 let vod = {$opplot}.vod0
 let op_converged = {$opplot}.sane and {$tranplot}.held
 print vod gain op_converged

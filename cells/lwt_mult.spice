@@ -38,9 +38,4 @@ XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.6 L=2 nf=1 ad=3.9 as=3.9 pd=28 
 XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 
-* estimated wire loads
-Cw1 g1 vss 30f
-Cw2 g2 vss 30f
-Cwn itune vss 20f
-Cwp vbp vss 20f
 .ends lwt_mult

@@ -23,7 +23,7 @@ XMT t vpb vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=8 ad=51 as=58 pd=400 ps=4
 * At 1.5 kOhm that loop crossed at 28 MHz with 40 deg (slow_cold, full
 * code, W/L 13 triode pair); 1.0 kOhm lowers the crossing.
 XRC t tc vss sky130_fd_pr__res_high_po W=2 L=6
-XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=170 L=20 nf=2 ad=23 as=23 pd=161 ps=161
+XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=170 L=20 nf=4 ad=31 as=31 pd=179 ps=179
 
 * amplifiers, biased from the I_t lines
 XA1 x1 inp g1 vbn vbp ibias vpb vcn vcp vdd vss lwt_vicore_amp
@@ -51,11 +51,6 @@ XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25
 XB7 vcn vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XB8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
-* estimated wire loads
-Cwx1 x1 vss 5f
-Cwx2 x2 vss 5f
-Cwt t vss 10f
-Cwb ibias vss 10f
 .ends lwt_vicore
 
 .subckt lwt_vicore_amp vp vm out vbn vbp vbf vpf vcn vcp vdd vss

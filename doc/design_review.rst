@@ -10,8 +10,11 @@ costs a project figure or CI time but no locked row, and low where no
 figure moves. Where the redesign of lwt_gm answers a finding, the fix
 column gives the plan's revision ("Revision after the first cut"), and the
 status gives the figure of this release, whose filter is built from the
-complementary cell (doc/notes/c-in-filter.md); N1-N4 are findings of this
-release. The runs are named as follows:
+complementary cell (doc/notes/c-in-filter.md); N1-N4 are findings of the
+release that built it, and L1-L3, N5 and N6 of the release that drew it
+(doc/notes/lwt_gm-layout.md). Since the drawn release, every filter row
+is judged on the extracted cell; the statuses of the older rows quote the
+schematic. The runs are named as follows:
 
 - "signoff run" is ``signoff run signoff/filter.toml`` of this release,
   corners tt, slow_cold, slow_hot and fast_hot.
@@ -376,6 +379,60 @@ Every figure is from the schematic.
        the MIM corner.
      - crossings run (doc/notes/crossings.md)
      - open
+   * - L1 drawn fingers narrower than the schematic's
+     - The first drawing split the quad, the triode pair, the tails and
+       others into more, narrower fingers than the schematic's nf. The
+       extracted filter read 262 kHz and 26.9 MHz at tt (ac), against
+       352 kHz and 36.2 MHz on the schematic; the schematic with the
+       drawing's finger counts read 324 kHz and 32.8 MHz.
+     - high (fc_full at slow_hot)
+     - Every device drawn with the schematic's finger width; the schematic's
+       nf follows the drawing where the split was wanted (XCC nf=4, XA2 and
+       XB2 nf=2). LVS merges parallel fingers, so it could not see this.
+     - sim ac (extracted), doc/notes/lwt_gm-layout.md
+     - fixed
+   * - L2 pin capacitance of the drawn cell
+     - Ports ran the cell's full height with the pair halves side by side:
+       outp 179 fF (28 fF to outn), inn 97 fF to g1 against 61 fF from inp
+       to g2. Node 2 (0.83 pF a side) carries two outputs and two inputs.
+     - high (the cutoff at every code)
+     - Rows reordered and tracks shortened, a quiet track between pair
+       halves; the ladder's node MIMs less the pins of the cells on each
+       node (sizing/pin_caps.py: 165 fF an output, 38 fF an input).
+     - make pin-caps, signoff run (extracted)
+     - fixed
+   * - L3 MIM overlap in Magic's extraction
+     - Besides each MIM device, the extraction holds the met4-to-met3
+       overlap over its plates: 180 fF g1 to vss beside the 3.2 pF gate
+       capacitor, 60 fF inn to g1 beside the 1.3 pF feed-forward one.
+     - low
+     - None: it is signoff's extraction, and about 6 % of each capacitor.
+       gm_ac_phase and gm_ac_peak hold the extracted cell's Gm(jw) to the
+       schematic's.
+     - gm_ac (rows gm_ac_phase, gm_ac_peak)
+     - noted
+   * - N5 operating point by power-up ramp
+     - With gmin and source stepping off, ngspice's transient operating
+       point of the extracted filter landed on a wrong state at code 0,
+       slow_hot (dc gain -65 dB, 13 dB peaking) where gmin stepping finds
+       the working one (-0.87 dB). A supply ramp can thus reach a second
+       state of the filter.
+     - medium (no locked row is judged from that operating point)
+     - None yet. The startup bench's own power-up at code 0 reaches the
+       working state at every corner. The ramp that fails and the state it
+       reaches need a bench of their own.
+     - sim ac (extracted) with options klu gminsteps=0 srcsteps=0
+     - open
+   * - N6 core_loop's excess phase leaves out the feed-forward
+     - core_loop's phase_err_deg (17-19 deg at 20 MHz) is taken on a cell
+       built from the three block files without lwt_gm's two feed-forward
+       capacitors. The whole cell lags 4.1 deg at tt and leads 1.1 deg at
+       slow_hot (gm_ac, schematic, code 127).
+     - low
+     - The datasheet and README quote gm_ac for the cell's phase;
+       core_loop's figure is the core alone.
+     - gm_ac
+     - fixed in the docs
 
 Noticed while building
 ----------------------
@@ -389,8 +446,8 @@ These were noticed while the filter was built and were not changed.
   the 16 crossings. The first cut's vcm (0.25 V from a resistor to vss) was
   0.255-0.297 V.
 - The kit's mismatch slope for pfet_01v8_lvt reads 10.89 mV um in its
-  model files; the plan and the review quote 13.9. No matched device here is
-  lvt.
+  model files; the plan and the review quote 13.9. The triode pair M13/M14 is the one
+  matched lvt pair.
 - At the ss corner the kit's models stop ngspice ("Pclm is not positive")
   for some narrow long devices (nfet W=0.42 L=20, pfet W=1 L=20 and W=1
   L=10); none is used.

@@ -19,17 +19,18 @@ complementary cell:
 - cross-coupled feed-forward capacitors.
 
 The ladder has no lead resistors, and the ladder common mode sits 0.45 V
-below vdd. Every block is transistors (schematic), and every bench of the
-locked rows is in place. The filter is judged at the four locked corners
-(tt, slow_cold, slow_hot and fast_hot).
+below vdd. The transconductor lwt_gm is drawn (`layout/lwt_gm.py`, DRC and
+LVS clean), and every filter bench simulates its extraction in all eight
+places; the other blocks are schematic. The filter is judged at the four
+locked corners (tt, slow_cold, slow_hot and fast_hot).
 
-Of the locked rows that have a bench, it meets every one at every corner
-except two:
-- noise at slow_hot and fast_hot;
-- the function mask at slow_hot.
+Of the locked rows that have a bench, the filter with the drawn cell meets
+every one at every corner except at slow_hot, where the cutoff at full
+code (17.4 MHz), the gain at twice it (7.7 dB) and the function mask miss,
+and noise, which missed at slow_hot and fast_hot on the schematic.
 
-The drawn transconductor and the Verilog-A model are not built yet. What
-is not met or not built is listed in `signoff/pending`. The first cut is
+The Verilog-A model is not built yet. What is not met or not built is
+listed in `signoff/pending`. The first cut is
 kept, as a record, in `sizing/candidates/first_cut`. The move is described
 in `doc/notes/c-in-filter.md`.
 
@@ -59,22 +60,37 @@ in `doc/notes/c-in-filter.md`.
 ```
 
 Files: `cells/` (one block a file: lwt_lpf3, lwt_gm, lwt_vicore, lwt_mult,
-lwt_cmfb, lwt_bias, lwt_dac7), `sizing/` (Python sizing from block runs, and
+lwt_cmfb, lwt_bias, lwt_dac7), `layout/` (the script that draws lwt_gm, its
+device functions, and the plot of the drawing), `sizing/` (Python sizing from block runs, and
 the candidate cells in `sizing/candidates/`), `benches/` (plain ngspice
 decks, one a row family), `measure/` (Python measurement code: -3 dB,
 coherent IM3, mask, offset, settling), `tests/` (pytest; `tests/cases/`
 inputs written here, `tests/faults/` planted bugs), `signoff/` (filter.toml,
-the copy of the locked limits, the pending list), `doc/` (datasheet, the
+gm_cell.toml for the drawn cell, the copies of the locked limits, the
+pending list), `doc/` (datasheet, the
 review table `doc/design_review.rst`, notes on design failures, plots).
 
-## Results at the four locked corners (schematic)
+## Results at the four locked corners (extracted, with the schematic beside)
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-`signoff run signoff/filter.toml` of this release. The corners are:
+Each cell of the table gives the figure of the filter built with the
+extracted lwt_gm, and in parentheses that of the schematic. The corners
+are:
 - tt (1.8 V, 27 C);
 - slow_cold (ss, 1.62 V, -20 C, resistors and MIM high);
 - slow_hot (ss, 1.62 V, 85 C, resistors and MIM high);
 - fast_hot (ff, 1.98 V, 85 C, resistors and MIM low).
+
+The runs:
+- extracted, ac and im3: `signoff run signoff/filter.toml` of this
+  release, stopped after those benches (the noise bench then failed to run
+  under the KLU solver, now mended);
+- extracted, function, startup, noise at tt and gm_ac: `signoff sim
+  signoff/filter.toml BENCH --corner C` of this release;
+- extracted, offset, noise at the other corners, core_loop, cm_loop and
+  dac: the CI run of this release (see the closing note of the release
+  for its figures; "CI" below);
+- schematic: `signoff run signoff/filter.toml` with the schematic cell,
+  before the layout key was set (wire loads removed).
 
 A figure in bold misses its limit, and "-" marks a corner at which the row
 is not judged. The rows that are not met are listed with their reasons in
@@ -82,43 +98,39 @@ is not judged. The rows that are not met are listed with their reasons in
 
 | row | tt | slow_cold | slow_hot | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| fc at code 0, kHz | 352 | 314 | 233 | 358 | <= 650 | met |
-| fc at code 127, MHz | 36.2 | 30.7 | 20.9 | 36.1 | >= 20 | met |
-| fc at code 127, stretch, MHz | 36.2 | 30.7 | **20.9** | 36.1 | >= 25 | missed (stretch) |
-| gain at 2 fc below dc, code 0, dB | 25.4 | 25.2 | 24.9 | 25.4 | >= 15 | met |
-| gain at 2 fc below dc, code 127, dB | 28.8 | 21.4 | 17.2 | 28.8 | >= 15 | met |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -47.0 | -39.6 | -41.5 | -50.3 | <= -35 | met |
-| IM3, stretch, dBc | -47.0 | **-39.6** | **-41.5** | -50.3 | <= -45 | missed (stretch) |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 | 59.6 | **77.8** | **67.1** | <= 60 | missed |
-| offset sigma, 30 samples, code 0, mV | 4.05 | - | - | - | <= 5 | met |
-| offset sigma, 30 samples, code 127, mV | 2.91 | - | - | - | <= 5 | met |
-| supply current, code 127, mA | 5.84 | - | - | - | <= 6 | met |
-| function mask margin, typical corner, dB | 0.39 | - | - | - | >= 0 | met |
-| function mask margin, every corner, dB | 0.39 | 0.15 | **-0.27** | 0.56 | >= 0 | missed |
-| start-up settling, code 0, us | 11.0 | 15.2 | 9.7 | 7.3 | <= 20 | met |
-| start-up settling, code 127, us | 2.2 | 3.0 | 2.8 | 1.9 | <= 20 | met |
-| common-mode loop margin, worst node, code 0, deg | 50.7 | 54.3 | 53.2 | 52.0 | >= 45 | met |
-| common-mode loop margin, worst node, code 127, deg | 50.9 | 50.8 | 51.7 | 54.3 | >= 45 | met |
-| core loop margin, both loops, code 0, deg | 57.7 | 52.4 | 53.4 | 59.5 | >= 45 | met |
-| core loop margin, both loops, code 127, deg | 55.7 | 46.7 | 48.5 | 58.4 | >= 45 | met |
-| core loop margin, common mode (project row), code 0, deg | 57.7 | 52.4 | 53.4 | 59.5 | >= 45 | met |
-| core loop margin, common mode (project row), code 127, deg | 60.8 | 51.0 | 61.6 | 64.2 | >= 45 | met |
-| DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
+| fc at code 0, kHz | 316 (352) | 283 (314) | 210 (233) | 318 (358) | <= 650 | met |
+| fc at code 127, MHz | 36.7 (36.2) | 42.8 (30.6) | **17.4** (20.8) | 34.6 (36.1) | >= 20 | missed |
+| gain at 2 fc below dc, code 0, dB | 25.5 (25.4) | 25.2 (25.2) | 24.9 (24.9) | 25.4 (25.4) | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 37.6 (28.7) | 50.6 (21.3) | **7.7** (17.2) | 30.9 (28.7) | >= 15 | missed |
+| peak above dc gain, code 127, dB | 3.9 (4.0) | 2.0 (0) | 0 (0) | 3.8 (4.2) | none | - |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -42.1 (-47.1) | -35.6 (-39.6) | -39.2 (-41.5) | -50.4 (-50.3) | <= -35 | met |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | CI (59.6) | CI (**77.8**) | CI (**67.1**) | <= 60 | missed (schematic) |
+| offset sigma, 30 samples, code 0 / 127, mV | CI (4.05 / 2.91) | - | - | - | <= 5 | schematic met |
+| supply current, code 127, mA | 5.84 (5.84) | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.34 (0.39) | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.34 (0.39) | 0.07 (0.15) | **-0.42** (**-0.28**) | 0.53 (0.55) | >= 0 | missed |
+| start-up settling, code 0 / 127, us | 11.2 / 2.3 (11.0 / 2.2) | 16.0 / 3.1 (15.2 / 3.0) | 9.9 / 2.9 (9.7 / 2.8) | 7.0 / 2.0 (7.3 / 1.9) | <= 20 | met |
+| common-mode loop margin, worst node and code, deg | CI (50.9) | CI (50.8) | CI (51.7) | CI (52.2) | >= 45 | schematic met |
+| core loop margin, both loops, worst code, deg (schematic blocks) | CI (55.7) | CI (46.7) | CI (48.6) | CI (58.4) | >= 45 | schematic met |
+| core loop margin, common mode, worst code, deg (project row, schematic blocks) | CI (57.8) | CI (51.1) | CI (53.5) | CI (59.7) | >= 45 | schematic met |
+| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | 0.16 | 1.38 | 1.54 | -0.02 | -5 to 5 | met |
+| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.94 | 1.48 | 1.32 | 0.70 | <= 2 | met |
+| DAC step from code 63 to 64 less one LSB (project row), LSB | CI (-1.7e-4) | CI (-5.1e-5) | CI (-9.8e-6) | CI (1.8e-4) | -0.5 to 0.5 | schematic met |
 | model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
 
 The stretch rows are printed and do not fail a run.
 
-Other figures from the same run:
-- The dc gain is -0.81 dB (code 0) and -0.46 dB (code 127) at tt.
-- At full code the response peaks 4.0 dB at tt and 4.2 dB at fast_hot,
-  and it does not peak at slow_cold or slow_hot.
-- The cell's Gm lags 17-19 deg at 20 MHz over the corners (core_loop,
-  phase_err_deg).
-- The supply current at code 127 is 4.51, 5.13 and 7.27 mA at slow_cold,
+Other figures from the same runs:
+- The dc gain is -0.81 dB (code 0) and -0.45 dB (code 127) at tt
+  (extracted).
+- The cell's Gm, outputs held, lags 3.9 deg at 20 MHz at tt and leads
+  2.6 deg at slow_hot (gm_ac, extracted, code 127); the core alone, without
+  the feed-forward capacitors, lags 17-19 deg (core_loop, schematic).
+- The supply current at code 127 is 4.50, 5.12 and 7.29 mA at slow_cold,
   slow_hot and fast_hot (startup bench). The row is judged at tt.
 
-At code 64, tt, fc is 18.8 MHz with 28.0 dB at twice the cutoff
-(`make code-sweep`). The datasheet, `doc/datasheet.md`, gives the figures
+At code 64, tt, fc was 18.8 MHz with 28.0 dB at twice the cutoff
+(`make code-sweep`, schematic, the release before this one). The datasheet, `doc/datasheet.md`, gives the figures
 by corner and the ports.
 
 ## Benches
@@ -141,8 +153,8 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | im3 | whole filter, two tones at 8 and 9 MHz of 200 mVpp differential each, transient with a coherent 1 us window after 0.5 us | im3_dbc | dBc | larger IM3 product (7 or 10 MHz) against the weaker fundamental (measure.im3) |
 | | | fund1_dbv, fund2_dbv | dBV | output tones, peak |
 | noise | whole filter, .noise at 2 MHz | vn_2mhz_nv | nV/rtHz | density at 2.000 MHz referred to the differential input at the sources, the two 500 ohm resistors included (4.07 nV/rtHz at 27 C) |
-| offset | whole filter, operating points at zero input and at +1 and -1 mV differential, one mismatch sample a run | vod | V | outp - outn at zero input |
-| | | gain | V/V | differential DC gain from the two operating points at +1 and -1 mV |
+| offset | whole filter, one DC sweep of the differential input over -1, 0 and +1 mV, one mismatch sample a run | vod | V | outp - outn at zero input |
+| | | gain | V/V | differential DC gain from the points at +1 and -1 mV |
 | | | op_converged | 0 or 1 | 1 when the operating point draws 0.1-20 mA, holds the output common mode within 50 mV of vcm, and drifts by less than 0.05 mV (differential) and 1 mV (common mode) in a 200 ns transient |
 | | | vos_mv | mV | vod/gain (measure.offset) |
 | | | vod0, vocm, cm_err_mv, idd_op_ma, dvod_mv, dvcm_mv | V, V, mV, mA, mV, mV | inputs of the op_converged checks |
@@ -166,12 +178,17 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | | | idac_ua_c0, idac_ua_c1, idac_ua_c63, idac_ua_c64, idac_ua_c127 | uA | DAC current at each code |
 | | | dnl_63_64_lsb | LSB | step from code 63 to 64 against (I(127) - I(0))/127, less one |
 | | | t90, it1_0, it1_lo, it1_hi | s, A | intermediate measures |
-| core_loop | one lwt_gm built from its blocks on node 1 (its MIM, three more cells' outputs, two cells' inputs), both core loops broken at the amplifier outputs, loop gain by double injection, differential and common mode; then Gm with the outputs held at vcm | pm_deg | deg | smaller phase margin of the two modes |
+| core_loop | (schematic: it breaks nets inside the cell, which the flat extraction lacks) one lwt_gm built from its blocks on node 1 (its MIM, three more cells' outputs, two cells' inputs), both core loops broken at the amplifier outputs, loop gain by double injection, differential and common mode; then Gm with the outputs held at vcm | pm_deg | deg | smaller phase margin of the two modes |
 | | | pm_dm_deg, pm_cm_deg | deg | differential and common-mode margins |
 | | | ugf_hz, ugf_cm_hz | Hz | their unity-gain frequencies |
-| | | phase_err_deg | deg | lag of Gm at 20 MHz against its phase at 100 kHz |
+| | | phase_err_deg | deg | lag of Gm at 20 MHz against its phase at 100 kHz, of the cell without its two feed-forward capacitors (the core's own lag; gm_ac gives the whole cell's) |
 | | | tail_vds_v | V | V_DS of the quad's 2 I_t tail (an nfet) |
 | | | amp_out_v | V | core amplifier output, the quad's gate level |
+| gm_ac | one lwt_gm (the extracted cell) beside the same cell built from its block files (schematic), each with its own lwt_bias and lwt_dac7, outputs and sense inputs held at vcm, AC from 100 kHz to 200 MHz | phase_ext_deg, phase_sch_deg | deg | phase of each copy's Gm at 20 MHz less its phase at 100 kHz |
+| | | dphase_deg | deg | phase_ext_deg less phase_sch_deg (row gm_ac_phase, code 127) |
+| | | peak_ext_db, peak_sch_db | dB | highest abs(Gm) up to 200 MHz less its value at 100 kHz |
+| | | dpeak_db | dB | peak_ext_db less peak_sch_db (row gm_ac_peak, code 127) |
+| | | dgm_pct | % | abs(Gm) of the extracted copy against the schematic's at 100 kHz |
 | cm_loop | each ladder node with its cells, the CMFB sense inputs of the node's cells broken together by one injection source a side | pm_deg | deg | smallest of the three margins |
 | | | pm1_deg, pm2_deg, pm3_deg | deg | margin at nodes 1, 2 and 3 |
 | | | ugf1_hz, ugf2_hz, ugf3_hz | Hz | unity-gain frequency at each node |
@@ -189,9 +206,13 @@ figure failed, and then exits non-zero. `python3 benches/crossings.py
 ## Commands
 
     make sim      # the main job: the filter's AC response (both end codes) and function at tt
-    make test     # the tests: pytest, then signoff run on the whole configuration, then the pending list
+    make test     # the tests: pytest, the drawn cell, signoff run on the filter and on the drawn cell, the pending list
 
-`make sizing` reruns the node-capacitor sizing on the released cell
+`make layout` draws lwt_gm into build/layout/lwt_gm.gds (never
+committed), and `make layout-plot` remakes doc/plots/lwt_gm_layout.png from
+it. `make pin-caps` reads the drawn cell's pin capacitance from its
+extraction and gives the ladder's node MIMs less the pins of the cells on
+each node (sizing/pin_caps.py). `make sizing` reruns the node-capacitor sizing on the released cell
 (sizing/ladder_corners.py) and the DAC and mirror sizing
 (sizing/dac_bias.py). `make sizing-first-cut` and `make gm-sweep` rerun the
 first cut's cell and ladder sizing and its Gm sweep on its copies in
@@ -204,7 +225,10 @@ two records described under Benches.
 ## Tools
 
 The project needs ngspice 45, Python 3 with numpy and pytest (matplotlib for
-`make plots` only), the SKY130 kit under `$PDK_ROOT/sky130A`, and `signoff`,
+`make plots` only), a Python with the klayout module as `$PYTHON_EXE` (for
+the layout script and its plot), Magic, Netgen and KLayout (which signoff
+runs for DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT/sky130A`,
+and `signoff`,
 the project's sign-off tool (`signoff help`). signoff judges the benches'
 figures against the locked rows at every corner; a run ends in SIGNOFF PASS,
 OPEN, PARTIAL or FAIL, and only a last line of SIGNOFF PASS is signed off.

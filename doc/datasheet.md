@@ -1,11 +1,13 @@
-# lwt_lpf3 datasheet (schematic)
+# lwt_lpf3 datasheet
 
 lwt_lpf3 is a third-order Butterworth Gm-C lowpass, the I channel, in
 SKY130 at 1.62-1.98 V and -20 to 85 C. A 7-bit code on the static pins
-tune0..tune6 sets its cutoff. Every figure here is from the schematic
-(ngspice 45 on the kit's models, with junction areas and estimated wire
-loads), because no layout is drawn yet. The filter is judged at the four
-locked corners:
+tune0..tune6 sets its cutoff. The transconductor lwt_gm is drawn, and the
+filter's figures are simulated (ngspice 45 on the kit's models) with
+Magic's extraction of the drawn cell, capacitance only, in all eight
+places; lwt_bias, lwt_dac7 and the ladder's capacitors are schematic, with
+junction areas and estimated wire loads. Each figure says which it is. The
+filter is judged at the four locked corners:
 
 - tt (1.8 V, 27 C)
 - slow_cold (ss, 1.62 V, -20 C, resistors and MIM high)
@@ -105,29 +107,51 @@ ring.
 
 ## Characterisation at the four locked corners
 
-Every figure in this section is from `signoff run signoff/filter.toml` of
-this release (schematic). A figure in bold misses its limit, and "-" marks
-a corner at which the row is not judged. A miss of a stretch limit does not
-fail a run and is not marked. The rows that are not met are listed with
-their reasons in `signoff/pending`.
+Each cell of the table gives the figure of the filter built with the
+extracted lwt_gm, and in parentheses that of the schematic. The corners
+are:
+- tt (1.8 V, 27 C);
+- slow_cold (ss, 1.62 V, -20 C, resistors and MIM high);
+- slow_hot (ss, 1.62 V, 85 C, resistors and MIM high);
+- fast_hot (ff, 1.98 V, 85 C, resistors and MIM low).
 
-| figure | tt | slow_cold | slow_hot | fast_hot | limit |
-|---|---|---|---|---|---|
-| fc at code 0 | 352 kHz | 314 kHz | 233 kHz | 358 kHz | <= 650 kHz |
-| fc at code 127 | 36.2 MHz | 30.7 MHz | 20.9 MHz | 36.1 MHz | >= 20 MHz (stretch 25) |
-| gain at 2 fc below dc, code 0 / 127 | 25.4 / 28.8 dB | 25.2 / 21.4 dB | 24.9 / 17.2 dB | 25.4 / 28.8 dB | >= 15 dB |
-| dc gain, code 0 / 127 | -0.81 / -0.46 dB | -0.76 / -0.25 dB | -0.88 / -0.28 dB | -0.92 / -1.17 dB | none |
-| peak above dc gain, code 0 / 127 | 0.38 / 3.99 dB | 0.17 / 0 dB | 0 / 0 dB | 0.37 / 4.17 dB | none |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127 | -47.0 dBc | -39.6 dBc | -41.5 dBc | -50.3 dBc | <= -35 dBc (stretch -45) |
-| input noise at 2 MHz, code 127 (.noise estimate) | 59.8 nV/rtHz | 59.6 | **77.8** | **67.1** | <= 60 |
-| offset sigma, 30 samples, code 0 / 127 | 4.05 / 2.91 mV | - | - | - | <= 5 mV (tt) |
-| supply current, code 127 | 5.84 mA | 4.51 mA | 5.13 mA | 7.27 mA | <= 6 mA (tt) |
-| function mask margin (1, 10, 150 MHz) | 0.39 dB | 0.15 dB | **-0.27 dB** | 0.56 dB | >= 0 dB |
-| start-up settling, code 0 / 127 | 11.0 / 2.2 us | 15.2 / 3.0 us | 9.7 / 2.8 us | 7.3 / 1.9 us | <= 20 us |
-| common-mode loop margin, worst node, code 0 / 127 | 50.7 / 50.9 deg | 54.3 / 50.8 | 53.2 / 51.7 | 52.0 / 54.3 | >= 45 deg |
-| core loop margin, both loops, code 0 / 127 | 57.7 / 55.7 deg | 52.4 / 46.7 | 53.4 / 48.5 | 59.5 / 58.4 | >= 45 deg |
-| core loop margin, common mode, code 0 / 127 | 57.7 / 60.8 deg | 52.4 / 51.0 | 53.4 / 61.6 | 59.5 / 64.2 | >= 45 deg (project row) |
-| DAC step from code 63 to 64 less one LSB | -1.7e-4 LSB | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 LSB (project row) |
+The runs:
+- extracted, ac and im3: `signoff run signoff/filter.toml` of this
+  release, stopped after those benches (the noise bench then failed to run
+  under the KLU solver, now mended);
+- extracted, function, startup, noise at tt and gm_ac: `signoff sim
+  signoff/filter.toml BENCH --corner C` of this release;
+- extracted, offset, noise at the other corners, core_loop, cm_loop and
+  dac: the CI run of this release (its figures are in the release's
+  closing note; "CI" below);
+- schematic: `signoff run signoff/filter.toml` with the schematic cell,
+  before the layout key was set (wire loads removed).
+
+A figure in bold misses its limit, and "-" marks a corner at which the row
+is not judged. The rows that are not met are listed with their reasons in
+`signoff/pending`.
+
+| row | tt | slow_cold | slow_hot | fast_hot | limit | status |
+|---|---|---|---|---|---|---|
+| fc at code 0, kHz | 316 (352) | 283 (314) | 210 (233) | 318 (358) | <= 650 | met |
+| fc at code 127, MHz | 36.7 (36.2) | 42.8 (30.6) | **17.4** (20.8) | 34.6 (36.1) | >= 20 | missed |
+| gain at 2 fc below dc, code 0, dB | 25.5 (25.4) | 25.2 (25.2) | 24.9 (24.9) | 25.4 (25.4) | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 37.6 (28.7) | 50.6 (21.3) | **7.7** (17.2) | 30.9 (28.7) | >= 15 | missed |
+| peak above dc gain, code 127, dB | 3.9 (4.0) | 2.0 (0) | 0 (0) | 3.8 (4.2) | none | - |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -42.1 (-47.1) | -35.6 (-39.6) | -39.2 (-41.5) | -50.4 (-50.3) | <= -35 | met |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | CI (59.6) | CI (**77.8**) | CI (**67.1**) | <= 60 | missed (schematic) |
+| offset sigma, 30 samples, code 0 / 127, mV | CI (4.05 / 2.91) | - | - | - | <= 5 | schematic met |
+| supply current, code 127, mA | 5.84 (5.84) | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.34 (0.39) | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.34 (0.39) | 0.07 (0.15) | **-0.42** (**-0.28**) | 0.53 (0.55) | >= 0 | missed |
+| start-up settling, code 0 / 127, us | 11.2 / 2.3 (11.0 / 2.2) | 16.0 / 3.1 (15.2 / 3.0) | 9.9 / 2.9 (9.7 / 2.8) | 7.0 / 2.0 (7.3 / 1.9) | <= 20 | met |
+| common-mode loop margin, worst node and code, deg | CI (50.9) | CI (50.8) | CI (51.7) | CI (52.2) | >= 45 | schematic met |
+| core loop margin, both loops, worst code, deg (schematic blocks) | CI (55.7) | CI (46.7) | CI (48.6) | CI (58.4) | >= 45 | schematic met |
+| core loop margin, common mode, worst code, deg (project row, schematic blocks) | CI (57.8) | CI (51.1) | CI (53.5) | CI (59.7) | >= 45 | schematic met |
+| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | 0.16 | 1.38 | 1.54 | -0.02 | -5 to 5 | met |
+| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.94 | 1.48 | 1.32 | 0.70 | <= 2 | met |
+| DAC step from code 63 to 64 less one LSB (project row), LSB | CI (-1.7e-4) | CI (-5.1e-5) | CI (-9.8e-6) | CI (1.8e-4) | -0.5 to 0.5 | schematic met |
+| model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
 
 The supply current row is judged at tt alone. The startup bench prints the
 current at the other corners as well, and at fast_hot it is 7.27 mA. The
@@ -135,15 +159,49 @@ replica bias raises I1 there to 155 uA a side against 104 uA at tt. The
 core loop bench opens both loops. At code 0 the common-mode margin is the
 smaller one at every corner, and at code 127 the differential margin is.
 
-At full code, the core_loop bench gives these operating figures:
+At full code, the core_loop bench (schematic blocks, the release before
+this one) gives these operating figures:
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| cell's Gm lag at 20 MHz, deg | 17.9 | 17.3 | 19.1 | 17.1 |
+| core's Gm lag at 20 MHz, without the feed-forward capacitors, deg | 17.9 | 17.3 | 19.1 | 17.1 |
 | core amplifier output (the quad's gate), V | 0.94 | 0.79 | 0.93 | 1.16 |
 | quad's tail V_DS, V | 0.29 | 0.13 | 0.31 | 0.52 |
 
-The lag is measured with the cell on node 1's MIM, without the ladder.
+The lag is measured with the cell on node 1's MIM, without the ladder. The
+whole cell, with its feed-forward capacitors, lags 3.9 deg at tt and leads
+2.6 deg at slow_hot (gm_ac, extracted, code 127).
+
+## The drawn transconductor
+
+![lwt_gm layout](plots/lwt_gm_layout.png)
+
+`layout/lwt_gm.py` draws lwt_gm with its three blocks (`make layout`,
+build/layout/lwt_gm.gds; `make layout-plot` made the picture). The cell is
+171.8 x 468.9 um (80,575 um2). signoff's gm_cell configuration
+(`signoff run signoff/gm_cell.toml`) finds zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, matches the layout to the schematic
+in LVS, and extracts 3,357 fF of wiring capacitance (Magic, capacitance
+only). The quad is one row of four diffusions, pair 1 at the ends and
+pair 2 in the middle, A B B A in each; the triode pair is one lvt diffusion
+A B B A in an nwell tied to t; the amplifiers' input pairs, the fold and
+output sources and the quad cascodes are interleaved about their common
+nodes; every matched diffusion ends in dummy fingers, and a tap column
+stands between and beside the diffusions of every row. The ports are
+labelled on met3 tracks right of the rows, with vdd and vss as 3 um rails;
+the four MIM capacitors stand right of the rails. doc/notes/lwt_gm-layout.md
+gives the floorplan and the failures met on the way.
+
+The extracted cell carries, at each pin (Magic's extraction, `make
+pin-caps`): outp 127 fF (30 fF of it to outn), cmsp 19 fF, inp 103 fF (60 fF
+of it to g2, beside the feed-forward capacitor). The ladder's node
+capacitors are those of the schematic release, so each node carries the
+pins of its cells besides its MIM.
+
+The core_loop bench opens nets inside the cell, which the flat extraction
+does not have, so its rows (core_loop_pm, core_loop_pm_cm) are judged on
+the cell built from its schematic blocks. The gm_ac bench holds the
+extracted cell's Gm(jw) against the schematic's in closed loop instead.
 
 ## Response at tt
 
@@ -152,7 +210,8 @@ The lag is measured with the cell on node 1's MIM, without the ladder.
 The plot shows the differential gain, outp - outn over the source
 (500 ohm a side included), at codes 0, 16, 64 and 127. `make plots` made it
 from `signoff sim signoff/filter.toml ac --corner tt --at code=0,16,64,127`
-(schematic).
+(schematic, the release before this one; `make plots` now runs the
+extracted filter).
 
 | code | cutoff | gain at twice the cutoff, below dc | peak | dc gain |
 |---|---|---|---|---|
@@ -186,11 +245,11 @@ doc/notes/code-sweep.md gives nine codes.
   - The ladder holds 19.4 pF of MIM, both sides.
   - Each cell holds 9 pF of MIM: its gate capacitors and feed-forward
     capacitors.
-  - Each cell also has a 27 pF nfet gate capacitor, 6800 um2, on its
+  - Each cell also has a 27 pF nfet gate capacitor, 3400 um2 of gate, on its
     common-mode R-C branch.
   - vcm has 3.2 pF to vdd.
-  - The area of those gate capacitors is the largest item of the drawn
-    cell.
+  - In the drawn cell the gate capacitor and the four MIM capacitors take
+    about a tenth of the 80,575 um2.
 - The misses and their causes are on `signoff/pending`. The review
   findings are in `doc/design_review.rst`, and the design failures met on
   the way are in `doc/notes/`:
