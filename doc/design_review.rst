@@ -417,7 +417,8 @@ Every figure is from the schematic.
        slow_hot (dc gain -65 dB, 13 dB peaking) where gmin stepping finds
        the working one (-0.87 dB). A supply ramp can thus reach a second
        state of the filter.
-     - medium (no locked row is judged from that operating point)
+     - high (offset: on the extracted filter most mismatch samples of the
+       offset bench need the transient fallback and fail its checks)
      - None yet. The startup bench's own power-up at code 0 reaches the
        working state at every corner. The ramp that fails and the state it
        reaches need a bench of their own.
