@@ -121,9 +121,10 @@ The runs:
   under the KLU solver, now mended);
 - extracted, function, startup, noise at tt and gm_ac: `signoff sim
   signoff/filter.toml BENCH --corner C` of this release;
-- extracted, offset, noise at the other corners, core_loop, cm_loop and
-  dac: the CI run of this release (its figures are in the release's
-  closing note; "CI" below);
+- extracted, offset, noise at the other corners, core_loop and cm_loop:
+  the spec part of `signoff run signoff/filter.toml --only faults` of this
+  release, stopped during its function and startup benches (offset from
+  the runs that had finished); dac: "CI", not rerun on this release;
 - schematic: `signoff run signoff/filter.toml` with the schematic cell,
   before the layout key was set (wire loads removed).
 
@@ -139,15 +140,15 @@ is not judged. The rows that are not met are listed with their reasons in
 | gain at 2 fc below dc, code 127, dB | 37.6 (28.7) | 50.6 (21.3) | **7.7** (17.2) | 30.9 (28.7) | >= 15 | missed |
 | peak above dc gain, code 127, dB | 3.9 (4.0) | 2.0 (0) | 0 (0) | 3.8 (4.2) | none | - |
 | IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -42.1 (-47.1) | -35.6 (-39.6) | -39.2 (-41.5) | -50.4 (-50.3) | <= -35 | met |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | CI (59.6) | CI (**77.8**) | CI (**67.1**) | <= 60 | missed (schematic) |
-| offset sigma, 30 samples, code 0 / 127, mV | CI (4.05 / 2.91) | - | - | - | <= 5 | schematic met |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | 59.7 (59.6) | **78.0** (**77.8**) | **67.0** (**67.1**) | <= 60 | missed |
+| offset sigma, 30 samples, code 0 / 127, mV | **no valid operating point in 18 of 30 samples at code 0; 8.2 at code 127** (4.05 / 2.91) | - | - | - | <= 5 | missed |
 | supply current, code 127, mA | 5.84 (5.84) | - | - | - | <= 6 | met |
 | function mask margin, typical corner, dB | 0.34 (0.39) | - | - | - | >= 0 | met |
 | function mask margin, every corner, dB | 0.34 (0.39) | 0.07 (0.15) | **-0.42** (**-0.28**) | 0.53 (0.55) | >= 0 | missed |
 | start-up settling, code 0 / 127, us | 11.2 / 2.3 (11.0 / 2.2) | 16.0 / 3.1 (15.2 / 3.0) | 9.9 / 2.9 (9.7 / 2.8) | 7.0 / 2.0 (7.3 / 1.9) | <= 20 | met |
-| common-mode loop margin, worst node and code, deg | CI (50.9) | CI (50.8) | CI (51.7) | CI (52.2) | >= 45 | schematic met |
-| core loop margin, both loops, worst code, deg (schematic blocks) | CI (55.7) | CI (46.7) | CI (48.6) | CI (58.4) | >= 45 | schematic met |
-| core loop margin, common mode, worst code, deg (project row, schematic blocks) | CI (57.8) | CI (51.1) | CI (53.5) | CI (59.7) | >= 45 | schematic met |
+| common-mode loop margin, worst node and code, deg | 52.9 (50.9) | 53.7 (50.8) | 53.7 (51.7) | 55.9 (52.2) | >= 45 | met |
+| core loop margin, both loops, worst code, deg (schematic blocks) | 55.4 (55.7) | 46.4 (46.7) | 48.3 (48.6) | 58.2 (58.4) | >= 45 | met |
+| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 57.8 (57.8) | 51.1 (51.1) | 53.5 (53.5) | 59.6 (59.7) | >= 45 | met |
 | extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | 0.16 | 1.38 | 1.54 | -0.02 | -5 to 5 | met |
 | extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.94 | 1.48 | 1.32 | 0.70 | <= 2 | met |
 | DAC step from code 63 to 64 less one LSB (project row), LSB | CI (-1.7e-4) | CI (-5.1e-5) | CI (-9.8e-6) | CI (1.8e-4) | -0.5 to 0.5 | schematic met |
