@@ -51,10 +51,6 @@ class Drawing:
         self.box(metal + "_pin", x1, y1, x2, y2)
         self.label(metal, text, (x1 + x2) / 2, (y1 + y2) / 2)
 
-    def place(self, other, x, y, mirror_x=False):
-        trans = db.Trans(db.Trans.M90 if mirror_x else db.Trans.R0, round(x), round(y))
-        self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
-
 
 def cuts(start, stop, size, space, margin):
     """Centres of as many cuts as fit between start and stop, centred."""
@@ -95,15 +91,6 @@ def via2(d, x, y):
 
 def via3(d, x, y):
     d.box("via3", x - 100, y - 100, x + 100, y + 100)
-
-
-def via12(d, x, y):
-    """met1 to met3 at a point: via1 and via2 with their landing pads."""
-    d.box("met1", x - 130, y - 160, x + 130, y + 160)
-    via1(d, x, y)
-    d.box("met2", x - 160, y - 160, x + 160, y + 160)
-    via2(d, x, y)
-    d.box("met3", x - 170, y - 170, x + 170, y + 170)
 
 
 def via23(d, x, y):
@@ -154,8 +141,9 @@ class Row:
     Every gate is contacted above its diffusion. Each gate and column reaches
     its net's met2 bus on met1: nets in `up` above the row, the others below.
     The buses run from the row's left end to the x given for each net, where
-    the cell's met3 track of that net picks them up. `extra` adds buses that
-    carry no device pin of the row (for a resistor drawn beside it).
+    the cell's met3 track of that net picks them up. `extra_up` and
+    `extra_down` add buses that carry no device pin of the row (for a
+    resistor drawn beside it).
     """
 
     def __init__(self, kind, islands, up, body, extra_up=(), extra_down=(), reach_left=0):
@@ -204,11 +192,11 @@ class Row:
         bus_end gives each net's bus its right end (absolute). Returns {net: bus centre y}.
         """
         kind = KINDS[self.kind]
-        for place, island in zip(self.island_x(), self.islands):
+        places = self.island_x()
+        for place, island in zip(places, self.islands):
             self._island(d, kind, x0 + place, y0, island)
 
         # taps between and beside the islands, each as tall as its taller neighbour
-        places = self.island_x()
         heights = [island.w for island in self.islands]
         taps = [(x0 + SD / 2, heights[0])]
         for i, (place, island) in enumerate(zip(places, self.islands)):

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
-from devices import (TRACK_PITCH, Drawing, Island, Row, mcons, mim, res_high_po,  # noqa: E402
+from devices import (TRACK_PITCH, TRACK_W, Drawing, Island, Row, mcons, mim, res_high_po,  # noqa: E402
                      via1, via23, via34)
 
 ROW_GAP = 1500
@@ -220,7 +220,7 @@ def draw(path):
     for net, x in track_x.items():
         if not reach[net]:
             continue
-        half = RAIL_W / 2 if net in ("vdd", "vss") else 170
+        half = RAIL_W / 2 if net in ("vdd", "vss") else TRACK_W / 2
         low = min(reach[net]) - 170
         high = top if net in ("vdd", "vss") else max(max(reach[net]) + 170, low + 800)
         if net in ("vdd", "vss"):
