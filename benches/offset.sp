@@ -39,8 +39,9 @@ Rt4 s4 tune4 1k
 Rt5 s5 tune5 1k
 Rt6 s6 tune6 1k
 
-* input through the mixer's 500 ohm a side (dc levels set below)
-Vinp sp vcm dc 0
+* input through the mixer's 500 ohm a side, zero differential in dc;
+* 1 V differential in ac for the gain
+Vinp sp vcm dc 0 ac 0.5
 Einn sn vcm sp vcm -1
 Rsp sp inp 500
 Rsn sn inn 500
@@ -55,47 +56,63 @@ Cln outn vss 1p
 * analysis
 .control
 save v(outp) v(outn) v(vcm) i(vdd)
-* zero input and 1 mV either way, in one sweep
-* Only the sweep's first point needs ngspice's full search, which on the
-* extracted cells takes most of a run; the others start from their
-* neighbour. When every method fails, ngspice falls back to a transient
-* op, so the solution is checked below before its offset counts
-* (op_converged).
-dc Vinp -0.5m 0.5m 0.5m
-strcmp nodc $curplot const
-if $nodc = 0
-  echo "offset: op failed: no operating point"
-  quit 1
+* The operating point by a transient of 50 us from rest, in steps of at
+* most 50 ns, settled at every code
+* ngspice's Newton search does not converge on this filter, even from
+* the neighbouring solution, and its default fallback (a 10 us transient
+* in 100 ns steps, after failed gmin and source stepping) ends unsettled
+* at code 0 and off by millivolts at code 127 (doc/notes/offset-op.md).
+* Where the transient from rest ends in the filter's large-signal
+* oscillation instead (code 127, some samples), a second try runs
+* ngspice's Newton and gmin search before the same transient.
+set tries = 0
+set held = 0
+while $held = 0
+  if $tries = 0
+    optran 0 0 0 50n 50u 0
+  else
+    optran 1 1 1 50n 50u 0
+  end
+* equilibrium: held for 200 ns from the operating point
+  tran 2n 200n
+  let vod0 = v(outp)[0] - v(outn)[0]
+  let vocm = (v(outp)[0] + v(outn)[0])/2
+  let idd_op_ma = -i(vdd)[0]*1000
+  let cm_err_mv = abs(vocm - v(vcm)[0])*1000
+  let dvod_mv = vecmax(abs(v(outp) - v(outn) - vod0))*1000
+  let dvcm_mv = vecmax(abs((v(outp) + v(outn))/2 - vocm))*1000
+  print vod0 vocm cm_err_mv idd_op_ma dvod_mv dvcm_mv
+* A false or stuck solution draws a current outside 0.1-20 mA, loses the
+* output common mode, or drifts.
+  let sane = (idd_op_ma gt 0.1) and (idd_op_ma lt 20) and (cm_err_mv lt 50)
+  let ok = sane and (dvod_mv lt 0.05) and (dvcm_mv lt 1)
+  set tranplot = $curplot
+  if ok = 1
+    set held = 1
+  else
+    echo "offset: try $tries: supply current, output common mode or hold out of range"
+  end
+  let tries_n = $tries + 1
+  set tries = "$&tries_n"
+  if $tries = 2
+    break
+  end
 end
-let vodx = v(outp) - v(outn)
-let vod0 = vodx[1]
-let vocm = (v(outp)[1] + v(outn)[1])/2
-let idd_op_ma = -i(vdd)[1]*1000
-let cm_err_mv = abs(vocm - v(vcm)[1])*1000
-print vod0 vocm cm_err_mv idd_op_ma
-* A false or stuck solution draws a current outside 0.1-20 mA or loses the
-* output common mode.
-let sane = (idd_op_ma gt 0.1) and (idd_op_ma lt 20) and (cm_err_mv lt 50)
-if sane = 0
-  echo "offset: op_converged = 0: supply current or output common mode out of range"
+if $held = 0
+  echo "offset: op_converged = 0: no held operating point in two tries"
+  let vod = {$tranplot}.vod0
+  let op_converged = {$tranplot}.ok
+  print vod op_converged > offset.txt
+else
+* differential gain at 10 Hz, small signal about the same operating point
+  ac lin 1 10 10
+  let gain = real(v(outp) - v(outn))
+  let gain_im = imag(v(outp) - v(outn))
+  let vod = {$tranplot}.vod0
+  let op_converged = {$tranplot}.ok
+  print gain_im
+  print vod gain op_converged
+  print vod gain op_converged > offset.txt
 end
-set opplot = $curplot
-* equilibrium check
-* A solution that only looks converged drifts in 200 ns from the operating point.
-tran 2n 200n
-let dvod_mv = vecmax(abs(v(outp) - v(outn) - {$opplot}.vod0))*1000
-let dvcm_mv = vecmax(abs((v(outp) + v(outn))/2 - {$opplot}.vocm))*1000
-print dvod_mv dvcm_mv
-set tranplot = $curplot
-let held = (dvod_mv lt 0.05) and (dvcm_mv lt 1)
-if held = 0
-  echo "offset: op_converged = 0: the operating point drifts in a transient"
-end
-* +1 mV and -1 mV differential
-let gain = ({$opplot}.vodx[2] - {$opplot}.vodx[0])/2e-3
-let vod = {$opplot}.vod0
-let op_converged = {$opplot}.sane and {$tranplot}.held
-print vod gain op_converged
-print vod gain op_converged > offset.txt
 .endc
 .end

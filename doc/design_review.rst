@@ -11,7 +11,7 @@ figure moves. Where the redesign of lwt_gm answers a finding, the fix
 column gives the plan's revision ("Revision after the first cut"), and the
 status gives the figure of this release, whose filter is built from the
 complementary cell (doc/notes/c-in-filter.md); N1-N4 are findings of the
-release that built it, and L1-L3, N5 and N6 of the release that drew it
+release that built it, and L1-L3 and N5-N8 of the release that drew it
 (doc/notes/lwt_gm-layout.md). Since the drawn release, every filter row
 is judged on the extracted cell; the statuses of the older rows quote the
 schematic. The runs are named as follows:
@@ -411,19 +411,23 @@ Every figure is from the schematic.
        schematic's.
      - gm_ac (rows gm_ac_phase, gm_ac_peak)
      - noted
-   * - N5 operating point by power-up ramp
-     - With gmin and source stepping off, ngspice's transient operating
-       point of the extracted filter landed on a wrong state at code 0,
-       slow_hot (dc gain -65 dB, 13 dB peaking) where gmin stepping finds
-       the working one (-0.87 dB). A supply ramp can thus reach a second
-       state of the filter.
-     - high (offset: on the extracted filter most mismatch samples of the
-       offset bench need the transient fallback and fail its checks)
-     - None yet. The startup bench's own power-up at code 0 reaches the
-       working state at every corner. The ramp that fails and the state it
-       reaches need a bench of their own.
-     - sim ac (extracted) with options klu gminsteps=0 srcsteps=0
-     - open
+   * - N5 operating point by ngspice's fallback
+     - ngspice's Newton search does not converge on the filter (one
+       lwt_gm with its bias does not converge from a 1 uV step of its own
+       solution); gmin stepping finds the operating point in nominal runs,
+       but on the extracted filter most mismatch samples fell through to
+       the default transient fallback (10 us in 100 ns steps), which ends
+       unsettled at code 0 and off by millivolts at code 127. With gmin
+       and source stepping off, that short fallback also read a wrong
+       state at code 0, slow_hot (dc gain -65 dB).
+     - high (offset: 20 of 30 samples at code 0 gave no figure)
+     - The offset bench finds its operating point by a transient of 50 us
+       in steps of at most 50 ns, with no Newton search, and checks it
+       held for 200 ns (doc/notes/offset-op.md). The other benches keep
+       ngspice's default search, which converges by gmin stepping in
+       their nominal runs; the search itself is not mended.
+     - sim offset (extracted, tt, 60 runs), doc/notes/offset-op.md
+     - fixed in the offset bench; open for the circuit
    * - N6 core_loop's excess phase leaves out the feed-forward
      - core_loop's phase_err_deg (17-19 deg at 20 MHz) is taken on a cell
        built from the three block files without lwt_gm's two feed-forward
@@ -434,6 +438,30 @@ Every figure is from the schematic.
        core_loop's figure is the core alone.
      - gm_ac
      - fixed in the docs
+   * - N7 offset gain from sweep differences
+     - The offset bench took the gain from the difference of two dc
+       points 1 mV apart, each from its own operating point search; only
+       the middle point was checked for equilibrium. Runs that passed the
+       check read gains of -42, -1.7 and -0.05 (extracted, code 0), where
+       the filter's dc gain is 0.9, and their offsets counted.
+     - high (offset figure)
+     - Gain from a 10 Hz ac run about the checked operating point; vod
+       and the hold check from one transient.
+     - sim offset (extracted, tt), doc/notes/offset-op.md
+     - fixed
+   * - N8 large-signal oscillation at full code with mismatch
+     - In 5 of 30 mismatch samples at code 127, tt (extracted), a start
+       from rest with the supply on at once ends in a sustained 17.5 MHz
+       differential oscillation (output ±0.27 V, node 2 ±0.8 V). The
+       equilibrium of the same sample is stable to a small pulse, so the
+       oscillation is a second, large-signal state.
+     - high (a blocker or a supply step could start it)
+     - None yet: cause not found (the ladder peaks 3.9 dB at code 127, tt).
+       The offset bench reaches the equilibrium by a second try and counts
+       it; no bench drives mismatch samples with a large input or a supply
+       ramp at full code.
+     - sim offset (extracted, tt), doc/notes/offset-op.md
+     - open
 
 Noticed while building
 ----------------------

@@ -26,9 +26,10 @@ locked corners (tt, slow_cold, slow_hot and fast_hot).
 
 Of the locked rows that have a bench, the filter with the drawn cell misses
 the cutoff at full code (17.4 MHz), the gain at twice it (7.7 dB) and the
-function mask at slow_hot, noise at slow_hot and fast_hot, and offset,
-whose operating point is not valid in most mismatch samples on the
-extracted filter.
+function mask at slow_hot, noise at slow_hot and fast_hot, and offset
+at code 0 (6.46 mV sigma on the extracted filter). In 5 of 30 mismatch
+samples at full code the filter also holds a large-signal oscillation
+besides its equilibrium (doc/design_review.rst, N8).
 
 The Verilog-A model is not built yet. What is not met or not built is
 listed in `signoff/pending`. The first cut is
@@ -89,8 +90,10 @@ The runs:
   signoff/filter.toml BENCH --corner C` of this release;
 - extracted, offset, noise at the other corners, core_loop and cm_loop:
   the spec part of `signoff run signoff/filter.toml --only faults` of this
-  release, stopped during its function and startup benches (offset from
-  the runs that had finished); dac: "CI", not rerun on this release;
+  release, stopped during its function and startup benches; offset:
+  `signoff sim signoff/filter.toml offset --corner tt` with the bench of
+  this release (three runs at code 127 stopped); dac: "CI", not rerun on
+  this release;
 - schematic: `signoff run signoff/filter.toml` with the schematic cell,
   before the layout key was set (wire loads removed).
 
@@ -107,7 +110,7 @@ is not judged. The rows that are not met are listed with their reasons in
 | peak above dc gain, code 127, dB | 3.9 (4.0) | 2.0 (0) | 0 (0) | 3.8 (4.2) | none | - |
 | IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -42.1 (-47.1) | -35.6 (-39.6) | -39.2 (-41.5) | -50.4 (-50.3) | <= -35 | met |
 | noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | 59.7 (59.6) | **78.0** (**77.8**) | **67.0** (**67.1**) | <= 60 | missed |
-| offset sigma, 30 samples, code 0 / 127, mV | **no valid operating point in 18 of 30 samples at code 0; 8.2 at code 127** (4.05 / 2.91) | - | - | - | <= 5 | missed |
+| offset sigma, 30 samples, code 0 / 127, mV | **6.46** / 4.60 (27 of 30 samples) (4.05 / 2.91) | - | - | - | <= 5 | missed |
 | supply current, code 127, mA | 5.84 (5.84) | - | - | - | <= 6 | met |
 | function mask margin, typical corner, dB | 0.34 (0.39) | - | - | - | >= 0 | met |
 | function mask margin, every corner, dB | 0.34 (0.39) | 0.07 (0.15) | **-0.42** (**-0.28**) | 0.53 (0.55) | >= 0 | missed |
@@ -155,11 +158,11 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | im3 | whole filter, two tones at 8 and 9 MHz of 200 mVpp differential each, transient with a coherent 1 us window after 0.5 us | im3_dbc | dBc | larger IM3 product (7 or 10 MHz) against the weaker fundamental (measure.im3) |
 | | | fund1_dbv, fund2_dbv | dBV | output tones, peak |
 | noise | whole filter, .noise at 2 MHz | vn_2mhz_nv | nV/rtHz | density at 2.000 MHz referred to the differential input at the sources, the two 500 ohm resistors included (4.07 nV/rtHz at 27 C) |
-| offset | whole filter, one DC sweep of the differential input over -1, 0 and +1 mV, one mismatch sample a run | vod | V | outp - outn at zero input |
-| | | gain | V/V | differential DC gain from the points at +1 and -1 mV |
+| offset | whole filter, zero input, one mismatch sample a run; the operating point by a 50 us transient from rest (a second try by Newton and gmin search first), a 200 ns hold, and a 10 Hz ac run | vod | V | outp - outn at zero input |
+| | | gain | V/V | differential gain at 10 Hz (real part), small signal about the held operating point |
 | | | op_converged | 0 or 1 | 1 when the operating point draws 0.1-20 mA, holds the output common mode within 50 mV of vcm, and drifts by less than 0.05 mV (differential) and 1 mV (common mode) in a 200 ns transient |
 | | | vos_mv | mV | vod/gain (measure.offset) |
-| | | vod0, vocm, cm_err_mv, idd_op_ma, dvod_mv, dvcm_mv | V, V, mV, mA, mV, mV | inputs of the op_converged checks |
+| | | vod0, vocm, cm_err_mv, idd_op_ma, dvod_mv, dvcm_mv, gain_im | V, V, mV, mA, mV, mV, V/V | inputs of the op_converged checks; the imaginary part of the gain |
 | startup | whole filter, 25 us transient from all nodes at 0 V, vdd and code pins ramped in 1 us, iref on from t = 0, zero input | settle_us | us | from vdd at 90 % until both outputs stay within 10 mV of their values at 25 us (measure.settle); the whole run after the 90 % point (24.1 us) if an output ends more than 50 mV from vcm |
 | | | idd_ma | mA | supply current with iref, mean over the last 1 us, printed only if both outputs end within 50 mV of vcm |
 | | | out_cm_err_mv | mV | output common mode less vcm at 25 us, magnitude |

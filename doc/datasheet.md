@@ -123,8 +123,10 @@ The runs:
   signoff/filter.toml BENCH --corner C` of this release;
 - extracted, offset, noise at the other corners, core_loop and cm_loop:
   the spec part of `signoff run signoff/filter.toml --only faults` of this
-  release, stopped during its function and startup benches (offset from
-  the runs that had finished); dac: "CI", not rerun on this release;
+  release, stopped during its function and startup benches; offset:
+  `signoff sim signoff/filter.toml offset --corner tt` with the bench of
+  this release (three runs at code 127 stopped); dac: "CI", not rerun on
+  this release;
 - schematic: `signoff run signoff/filter.toml` with the schematic cell,
   before the layout key was set (wire loads removed).
 
@@ -141,7 +143,7 @@ is not judged. The rows that are not met are listed with their reasons in
 | peak above dc gain, code 127, dB | 3.9 (4.0) | 2.0 (0) | 0 (0) | 3.8 (4.2) | none | - |
 | IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -42.1 (-47.1) | -35.6 (-39.6) | -39.2 (-41.5) | -50.4 (-50.3) | <= -35 | met |
 | noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | 59.7 (59.6) | **78.0** (**77.8**) | **67.0** (**67.1**) | <= 60 | missed |
-| offset sigma, 30 samples, code 0 / 127, mV | **no valid operating point in 18 of 30 samples at code 0; 8.2 at code 127** (4.05 / 2.91) | - | - | - | <= 5 | missed |
+| offset sigma, 30 samples, code 0 / 127, mV | **6.46** / 4.60 (27 of 30 samples) (4.05 / 2.91) | - | - | - | <= 5 | missed |
 | supply current, code 127, mA | 5.84 (5.84) | - | - | - | <= 6 | met |
 | function mask margin, typical corner, dB | 0.34 (0.39) | - | - | - | >= 0 | met |
 | function mask margin, every corner, dB | 0.34 (0.39) | 0.07 (0.15) | **-0.42** (**-0.28**) | 0.53 (0.55) | >= 0 | missed |
