@@ -56,15 +56,8 @@ Cln outn vss 1p
 * analysis
 .control
 save v(outp) v(outn) v(vcm) i(vdd)
-* The operating point by a transient of 50 us from rest, in steps of at
-* most 50 ns, settled at every code
-* ngspice's Newton search does not converge on this filter, even from
-* the neighbouring solution, and its default fallback (a 10 us transient
-* in 100 ns steps, after failed gmin and source stepping) ends unsettled
-* at code 0 and off by millivolts at code 127 (doc/notes/offset-op.md).
-* Where the transient from rest ends in the filter's large-signal
-* oscillation instead (code 127, some samples), a second try runs
-* ngspice's Newton and gmin search before the same transient.
+* operating point: a 50 us transient from rest, then Newton and gmin search
+* Newton alone does not converge here (doc/notes/offset-op.md).
 set tries = 0
 set held = 0
 while $held = 0

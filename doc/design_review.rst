@@ -422,8 +422,9 @@ Every figure is from the schematic.
        state at code 0, slow_hot (dc gain -65 dB).
      - high (offset: 20 of 30 samples at code 0 gave no figure)
      - The offset bench finds its operating point by a transient of 50 us
-       in steps of at most 50 ns, with no Newton search, and checks it
-       held for 200 ns (doc/notes/offset-op.md). The other benches keep
+       in steps of at most 50 ns, first with no Newton search and, where
+       that is not held for 200 ns, again with Newton and gmin search ahead
+       of the transient (doc/notes/offset-op.md). The other benches keep
        ngspice's default search, which converges by gmin stepping in
        their nominal runs; the search itself is not mended.
      - sim offset (extracted, tt, 60 runs), doc/notes/offset-op.md

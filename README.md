@@ -158,7 +158,7 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | im3 | whole filter, two tones at 8 and 9 MHz of 200 mVpp differential each, transient with a coherent 1 us window after 0.5 us | im3_dbc | dBc | larger IM3 product (7 or 10 MHz) against the weaker fundamental (measure.im3) |
 | | | fund1_dbv, fund2_dbv | dBV | output tones, peak |
 | noise | whole filter, .noise at 2 MHz | vn_2mhz_nv | nV/rtHz | density at 2.000 MHz referred to the differential input at the sources, the two 500 ohm resistors included (4.07 nV/rtHz at 27 C) |
-| offset | whole filter, zero input, one mismatch sample a run; the operating point by a 50 us transient from rest (a second try by Newton and gmin search first), a 200 ns hold, and a 10 Hz ac run | vod | V | outp - outn at zero input |
+| offset | whole filter, zero input, one mismatch sample a run; the operating point by a 50 us transient from rest, or where that is not held, by Newton and gmin search ahead of the same transient; a 200 ns hold, and a 10 Hz ac run | vod | V | outp - outn at zero input |
 | | | gain | V/V | differential gain at 10 Hz (real part), small signal about the held operating point |
 | | | op_converged | 0 or 1 | 1 when the operating point draws 0.1-20 mA, holds the output common mode within 50 mV of vcm, and drifts by less than 0.05 mV (differential) and 1 mV (common mode) in a 200 ns transient |
 | | | vos_mv | mV | vod/gain (measure.offset) |
