@@ -64,7 +64,6 @@ Cwp p vss 30f
 Cwn n vss 30f
 .ends
 .subckt node3c p n vss
-Xc p n vss lwt_node3
 Cwp p vss 30f
 Cwn n vss 30f
 Clp p vss 1p

@@ -24,9 +24,9 @@ Xg23  n2p  n2n  outp outn outp outn vcm it7 ib7 vdd vss lwt_gm
 Xgl   outn outp outp outn outp outn vcm it8 ib8 vdd vss lwt_gm
 
 * node capacitors
+* Node 3 has no MIM: the PGA and the pins of four cells make its Cu.
 Xc1 n1p n1n vss lwt_node1
 Xc2 n2p n2n vss lwt_node2
-Xc3 outp outn vss lwt_node3
 
 * estimated wire loads
 * each ladder node runs past four cells
@@ -39,29 +39,19 @@ Cw3n outn vss 30f
 .ends lwt_lpf3
 
 * node capacitors, MIM a side
-* No lead resistor. Chosen by sizing/ladder_corners.py (--cells cells
-* --fc-min 20e6 --fc-max 40e6 --peak-max 2 --shape-max 2 --start 1.5 3 3.5)
-* from the cell's two-port at the four locked corners, when the cell's
-* feed-forward capacitors were 27 um; those then went to 25.5 um, and these
-* values were kept on the filter's ac runs: the script's choice for the
-* 25.5 um cell (1.89, 2.10, 4.26 pF) left the slow_hot cutoff at 19.1 MHz,
-* these 20.9 MHz. The cells' input pins, about 0.9-1.2 pF a side a cell,
-* make up much of each node. One subcircuit a node, so that the
-* cm_loop and core_loop benches load a cell with the same parts.
+* The node totals stand at the prototype's C1 : L2 : C3 = 1 : 2 : 1 with
+* the drawn cell's pins counted (sizing/ladder_prototype.py): the smallest
+* Cu is node 3's, the PGA with two cell inputs and two outputs, 3.8 pF at
+* tt, and nodes 1 and 2 are made up to Cu and 2 Cu. One subcircuit a node,
+* so that the cm_loop and core_loop benches load a cell with the same parts.
 .subckt lwt_node1 p n vss
-* 4.79 pF
-XCP p vss sky130_fd_pr__cap_mim_m3_1 W=48.6 L=48.6
-XCN n vss sky130_fd_pr__cap_mim_m3_1 W=48.6 L=48.6
+* 0.49 pF: Cu less four cell outputs and two inputs
+XCP p vss sky130_fd_pr__cap_mim_m3_1 W=15.4 L=15.4
+XCN n vss sky130_fd_pr__cap_mim_m3_1 W=15.4 L=15.4
 .ends lwt_node1
 
 .subckt lwt_node2 p n vss
-* 0.83 pF
-XCP p vss sky130_fd_pr__cap_mim_m3_1 W=20.2 L=20.2
-XCN n vss sky130_fd_pr__cap_mim_m3_1 W=20.2 L=20.2
+* 4.81 pF: 2 Cu less two cell outputs and two inputs
+XCP p vss sky130_fd_pr__cap_mim_m3_1 W=48.9 L=48.9
+XCN n vss sky130_fd_pr__cap_mim_m3_1 W=48.9 L=48.9
 .ends lwt_node2
-
-.subckt lwt_node3 p n vss
-* 4.09 pF besides the 1 pF PGA load
-XCP p vss sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9
-XCN n vss sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9
-.ends lwt_node3
