@@ -1,7 +1,8 @@
 # lizwidetune: the filter's main job, its tests, and the longer records.
 #
-#   make sim       the filter's AC response at both end codes and its
-#                  function (power-up, three tones) at tt, through signoff
+#   make sim       the drawn lwt_gm (as make layout), then the filter's AC
+#                  response at both end codes and its function (power-up,
+#                  three tones) at tt, through signoff
 #   make test      what CI runs: pytest, then the drawn cell from its script,
 #                  signoff run on the filter and on the drawn cell, then the
 #                  pending list
@@ -28,7 +29,8 @@ CONFIG := signoff/filter.toml
 
 .PHONY: sim test pytest signoff pending sizing sizing-first-cut gm-sweep plots code-sweep crossings
 
-sim:
+# the filter benches simulate the drawn cell, so it is drawn first
+sim: layout
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) function --corner tt
 
