@@ -8,12 +8,10 @@
 #                  pending list
 #   make sizing    the node capacitors from the released cell at the four
 #                  locked corners, and the DAC, mirror and start-up sizing
-#   make sizing-first-cut  the first cut's cell and ladder sizing, on its
-#                  copies in sizing/candidates/first_cut (a record)
-#   make gm-sweep  the first cut's Gm at codes 0, 64 and 127 against F I_t/V_cm
 #   make plots     the datasheet's curves (doc/plots/*.png) from a tt run
 #   make code-sweep  the ac bench at tt over nine codes; fc must rise at every step
-#   make cell-budget the one-cell budget of every candidate in sizing/candidates/
+#   make cell-budget the one-cell budget of the released lwt_gm at the four
+#                  locked corners (sizing/candidates/released)
 #   make crossings   the shortest benches at the 16 process, supply, temperature
 #                  and passive crossings (outside CI; build/crossings/table.md)
 #   make pin-caps  the ladder's node MIMs less the drawn cell's pin
@@ -27,7 +25,7 @@
 PYTHON ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: sim test pytest signoff pending sizing sizing-first-cut gm-sweep plots code-sweep crossings
+.PHONY: sim test pytest signoff pending sizing plots code-sweep crossings
 
 # the filter benches simulate the drawn cell, so it is drawn first
 sim: layout
@@ -51,13 +49,6 @@ sizing:
 	$(PYTHON) sizing/ladder_corners.py --cells cells --fc-min 20e6 --fc-max 40e6 --peak-max 2 --shape-max 2 --start 1.5 3 3.5
 	$(PYTHON) sizing/dac_bias.py
 
-sizing-first-cut:
-	$(PYTHON) sizing/gm_cell.py
-	$(PYTHON) sizing/ladder.py
-
-gm-sweep:
-	$(PYTHON) sizing/gm_sweep.py
-
 plots:
 	$(PYTHON) doc/plots/make_plots.py
 
@@ -72,10 +63,10 @@ code-sweep:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# one cell of each candidate in sizing/candidates at the four locked corners
+# one released cell at the four locked corners
 .PHONY: cell-budget
 cell-budget:
-	$(PYTHON) sizing/cell_budget.py sizing/candidates/*/candidate.toml
+	$(PYTHON) sizing/cell_budget.py sizing/candidates/released/candidate.toml
 
 # the drawn cell, built from its script before every signoff run
 PYTHON_EXE ?= python3

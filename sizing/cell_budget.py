@@ -25,6 +25,7 @@ MIM_DENSITY = {"low": 1.78, "typ": 2.00, "high": 2.23}
 CODES = (0, 64, 127)
 LOOP_CODES = (0, 127)
 OFFSET_CODES = (0, 127)
+FOLD_CODES = (0, 127)
 SEEDS = tuple(range(1, 21))
 TONE_V = 0.1
 FIT_SPAN_V = 0.2
@@ -128,6 +129,25 @@ def fc_full(fc_tt, gm_corner, gm_tt, cap_corner, cap_tt="typ"):
     return fc_tt * gm_corner / gm_tt * MIM_DENSITY[cap_tt] / MIM_DENSITY[cap_corner]
 
 
+def fold_margin(sides, tail):
+    """(margin in A, ratio) of one core amplifier from its devices' currents.
+
+    SIDES holds each side's fold currents and TAIL the tail's. The margin is
+    the smaller side's sum less the whole tail, and the ratio that side over
+    the tail.
+    """
+    groups = [("side", list(s)) for s in sides] + [("tail", list(tail))]
+    if len(sides) < 2 or any(not g for _, g in groups):
+        raise ValueError("fold_margin: needs two sides and a tail, each with a current")
+    for part, values in groups:
+        for value in values:
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"fold_margin: a {part} current is {value!r}, not positive")
+    fold = min(sum(s) for s in sides)
+    whole = sum(tail)
+    return fold - whole, fold / whole
+
+
 def _phase_deg(freq, h):
     freq = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)
@@ -192,7 +212,7 @@ def load_candidate(path):
         raise BudgetError(f"{path}: {err}") from None
     need = {"files": list, "vcm": (int, float, dict), "itune_unit": (int, float),
             "ibias": (int, float, dict), "cload": (int, float), "fc_full_tt": (int, float),
-            "lag_design_deg": (int, float), "probes": dict}
+            "lag_design_deg": (int, float), "probes": dict, "fold": dict}
     for key, kind in need.items():
         if key not in data:
             raise BudgetError(f"{path}: no {key}")
@@ -219,7 +239,33 @@ def load_candidate(path):
     for name, expr in data["probes"].items():
         if not name.isidentifier() or not isinstance(expr, str) or not expr.strip():
             raise BudgetError(f"{path}: probe {name!r} = {expr!r}")
+    fold_table(path, data["fold"])
     return dict(data, files=files, vcm=vcm, ibias=ibias, name=path.parent.name, path=path)
+
+
+def fold_table(path, fold):
+    """Check the [fold] table: amplifier instance paths, the device names of
+    each side's fold sources and of the tail."""
+    if set(fold) != {"amplifiers", "sides", "tail"}:
+        raise BudgetError(f"{path}: [fold] must hold exactly amplifiers, sides and tail")
+
+    def names(key, value):
+        if not (isinstance(value, list) and value
+                and all(isinstance(v, str) and v.strip() and " " not in v for v in value)):
+            raise BudgetError(f"{path}: fold {key} is {value!r}, not a list of names")
+
+    names("amplifiers", fold["amplifiers"])
+    names("tail", fold["tail"])
+    if not isinstance(fold["sides"], list) or len(fold["sides"]) < 2:
+        raise BudgetError(f"{path}: fold sides must list at least two sides")
+    for side in fold["sides"]:
+        names("sides", side)
+    listed = [n.lower() for side in fold["sides"] for n in side] + [n.lower() for n in fold["tail"]]
+    amplifiers = [a.lower() for a in fold["amplifiers"]]
+    for kind, group in (("device", listed), ("amplifier", amplifiers)):
+        twice = sorted({n for n in group if group.count(n) > 1})
+        if twice:
+            raise BudgetError(f"{path}: fold names {kind} {', '.join(twice)} more than once")
 
 
 def per_corner(path, key, value):
@@ -363,6 +409,45 @@ def offset_copy(text, avt, top="lwt_gm", prefix="x1"):
     return "\n".join(out) + "\n", devices
 
 
+def fold_devices(fold, devices):
+    """{amplifier: {"sides": [[(name, path, model), ...], ...], "tail": [...]}}
+    of the [fold] table, every device found among DEVICES (offset_copy's)."""
+    models = {d["path"]: d["model"] for d in devices}
+    found = {}
+
+    def look(amp, name):
+        path = f"{amp}.{name}".lower()
+        if path not in models:
+            raise ValueError(f"fold: no MOS device {path} in the netlist")
+        return name.lower(), path, models[path]
+
+    for amp in fold["amplifiers"]:
+        found[amp.lower()] = dict(sides=[[look(amp, n) for n in side] for side in fold["sides"]],
+                                  tail=[look(amp, n) for n in fold["tail"]])
+    return found
+
+
+def fold_vectors(found, code):
+    """[(vector, expression), ...] that read each fold device's [id] at CODE."""
+    out = []
+    for k, amp in enumerate(found, start=1):
+        listed = [d for side in found[amp]["sides"] for d in side] + found[amp]["tail"]
+        for name, path, model in listed:
+            out.append((f"fold{code}_a{k}_{name}", f"@m.{path}.m{model}[id]"))
+    return out
+
+
+def fold_figures(found, code, figs):
+    """{amplifier: (margin in A, ratio)} at CODE from the held run's figures."""
+    out = {}
+    for k, amp in enumerate(found, start=1):
+        def current(device):
+            return figs[f"fold{code}_a{k}_{device[0]}"]
+        sides = [[current(d) for d in side] for side in found[amp]["sides"]]
+        out[amp] = fold_margin(sides, [current(d) for d in found[amp]["tail"]])
+    return out
+
+
 def kit_avt():
     """The kit's Vt matching constants in mV um, by model name."""
     path = Path(spice.os.environ.get("PDK_ROOT", "")) / KIT_MATCHING
@@ -424,13 +509,16 @@ def itune(cand, code):
     return (code + 1) * cand["itune_unit"]
 
 
-def held_deck(cand, corner):
+def held_deck(cand, corner, fold):
     control = [".control", "set numdgt=12", "op"]
     for name, expr in cand["probes"].items():
         control += [f"let probe_{name} = {expr}", f"print probe_{name}"]
     for code in CODES:
         control += [f"alter it dc={itune(cand, code)}", _pair(f"g{code}"), "op",
                     f"let idd{code} = -i(vdd)", f"print idd{code}"]
+        if code in FOLD_CODES:
+            for vector, expr in fold_vectors(fold, code):
+                control += [f"let {vector} = {expr}", f"print {vector}"]
     control += [f"alter it dc={itune(cand, 127)}",
                 f"dc vd {-SWEEP_SPAN_V} {SWEEP_SPAN_V} {SWEEP_STEP_V}",
                 "wrdata sweep.txt v(id)",
@@ -529,6 +617,7 @@ def budget(cand, out_dir):
     try:
         open_text = open_loop_copy(text)
         os_text, devices = offset_copy(text, avt)
+        fold = fold_devices(cand["fold"], devices)
     except ValueError as err:
         raise BudgetError(f"{name}: {err}") from None
     open_file = folder / "lwt_gm_open.spice"
@@ -539,11 +628,12 @@ def budget(cand, out_dir):
     run = Runner(name, folder)
     run.say(f"{len(devices)} MOS devices; runs in {folder}")
     held_names = [f"probe_{p}" for p in cand["probes"]] + [
-        f"g{c}{s}" for c in CODES for s in "pm"] + [f"idd{c}" for c in CODES]
+        f"g{c}{s}" for c in CODES for s in "pm"] + [f"idd{c}" for c in CODES] + [
+        vector for c in FOLD_CODES for vector, _ in fold_vectors(fold, c)]
     jobs = {}
     for corner in CORNERS:
         kw = spice.CORNERS[corner]
-        jobs["held", corner] = run.submit(f"{corner}_held", held_deck(cand, corner), held_names,
+        jobs["held", corner] = run.submit(f"{corner}_held", held_deck(cand, corner, fold), held_names,
                                           files=("sweep.txt", "gm_ac.txt", "noise.txt"), **kw)
         loop_files = [f"loop{c}{m}{k}.txt" for c in LOOP_CODES for m in ("dm", "cm") for k in "vi"]
         jobs["loop", corner] = run.submit(f"{corner}_loop", loop_deck(cand, corner, open_file),
@@ -618,11 +708,15 @@ def budget(cand, out_dir):
         def current(h=h):
             return {c: h["figs"][f"idd{c}"] * 1e6 for c in (0, 127)}
 
+        def folds(h=h):
+            return {c: fold_figures(fold, c, h["figs"]) for c in FOLD_CODES}
+
         settle((corner, "noise"), noise)
         settle((corner, "linearity"), linearity)
         settle((corner, "gm"), gm)
         settle((corner, "probes"), probes)
         settle((corner, "idd"), current)
+        settle((corner, "fold"), folds)
         if corner == "tt":
             settle(("tt", "systematic"), systematic)
 
@@ -724,6 +818,13 @@ def table(cand, figures):
                          lambda f, c=c, m=mode: _fmt(f[c, m][2])))
     for p in cand["probes"]:
         rows.append((f"{p}, code 127", "probes", lambda f, p=p: f"{f[p]:.3f}"))
+    for amp in (a.lower() for a in cand["fold"]["amplifiers"]):
+        short = amp.rsplit(".", 1)[-1]
+        for c in FOLD_CODES:
+            rows.append((f"fold less tail, {short}, code {c} (uA)", "fold",
+                         lambda f, a=amp, c=c: _fmt(f[c][a][0] * 1e6)))
+            rows.append((f"fold over tail, {short}, code {c}", "fold",
+                         lambda f, a=amp, c=c: f"{f[c][a][1]:.3f}"))
     for c in (0, 127):
         rows.append((f"cell supply current, code {c} (uA)", "idd", lambda f, c=c: _fmt(f[c])))
 

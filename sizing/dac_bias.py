@@ -16,7 +16,8 @@ units, the iunit and itune lines and the start-up sized here. Its vcm (10 uA
 through 45 kOhm below vdd) and its ibias pins (copies of the triode
 replica's current) replaced the 0.25 V vcm string and the 5 uA ibias units
 that the [sizing: vcm] block and the ibias budget above describe; those are
-the first cut's (sizing/candidates/first_cut/lwt_bias.spice).
+the first cut's, in git history only
+(git show e6b194d:sizing/candidates/first_cut/lwt_bias.spice).
 
 Mismatch: sigma(dVt) = A_vt/sqrt(W L) per device, A_vt the kit's
 sw_mm_vth0_* (read from its models_global.spice), and

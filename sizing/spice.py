@@ -65,11 +65,6 @@ def cells(*names, folder=None):
     return "".join(f".include {where / n}.spice\n" for n in names)
 
 
-# the first cut's transconductor, as released before the complementary cell
-# replaced it in cells/; gm_cell.py, gm_sweep.py and ladder.py size it
-FIRST_CUT = ROOT / "sizing/candidates/first_cut"
-
-
 def run(title, body, files=(), keep=None, **corner):
     """Run TITLE + header + BODY in a fresh folder; return (stdout, folder).
 
@@ -91,21 +86,6 @@ def run(title, body, files=(), keep=None, **corner):
         if not (work / f).is_file():
             raise SystemExit(f"sizing: ngspice wrote no {f} in {work}")
     return out, work
-
-
-def held_cell(itune, vcm=0.25):
-    """One lwt_gm at dc test: inputs and outputs held at vcm by 0 V sources
-    (Vip, Vin, Vop, Von), itune fed ITUNE and ibias 5 uA by test sources."""
-    return f"""Vdd vdd 0 {{vdd}}
-Vcm vcm 0 {vcm}
-Vip inp vcm 0
-Vin inn vcm 0
-It vdd itune {itune}
-Ib vdd ibias 5u
-X1 inp inn outp outn outp outn vcm itune ibias vdd 0 lwt_gm
-Vop outp vcm 0
-Von outn vcm 0
-"""
 
 
 def figures(out, names, who):

@@ -203,6 +203,8 @@ def test_candidate_loads():
     assert cand["vcm"] == {c: 0.25 for c in cb.CORNERS}
     assert cand["files"] == [CASES / "tiny.spice"]
     assert cand["probes"] == {"amp_out_v": "v(x1.g1)"}
+    assert cand["fold"] == {"amplifiers": ["x1.xcore.xa1", "x1.xcore.xa2"],
+                            "sides": [["xi"], ["xl"]], "tail": ["xb"]}
     assert cand["ibias"] == {c: 5e-6 for c in cb.CORNERS}
 
 
@@ -229,6 +231,16 @@ def test_candidate_ibias_per_corner(tmp_path):
     (lambda t: "extra = 1\n" + t, "unknown"),
     (lambda t: t + "bad = 1\n", "probe 'bad'"),
     (lambda t: t.replace("[probes]", "[probes\n"), "candidate.toml"),
+    (lambda t: t.replace("[fold]", "[other]"), "no fold"),
+    (lambda t: t.replace('tail = ["xb"]\n', ""), "exactly amplifiers, sides and tail"),
+    (lambda t: t.replace('tail = ["xb"]', 'tail = ["xb"]\nextra = 1'), "exactly amplifiers"),
+    (lambda t: t.replace('tail = ["xb"]', "tail = []"), "fold tail"),
+    (lambda t: t.replace('tail = ["xb"]', 'tail = "xb"'), "fold tail"),
+    (lambda t: t.replace('sides = [["xi"], ["xl"]]', 'sides = [["xi", "xl"]]'), "two sides"),
+    (lambda t: t.replace('sides = [["xi"], ["xl"]]', 'sides = [["xi"], []]'), "fold sides"),
+    (lambda t: t.replace('sides = [["xi"], ["xl"]]', 'sides = [["xi"], ["x l"]]'), "fold sides"),
+    (lambda t: t.replace('tail = ["xb"]', 'tail = ["XI"]'), "device xi more than once"),
+    (lambda t: t.replace('"x1.xcore.xa2"]', '"x1.xcore.xa1"]'), "amplifier x1.xcore.xa1 more"),
 ])
 def test_candidate_refuses(tmp_path, edit, words):
     (tmp_path / "tiny.spice").write_text((CASES / "tiny.spice").read_text())
@@ -248,11 +260,14 @@ def test_open_loop_copy():
     assert lines[-1] == ".ends lwt_gm_open"
 
 
-def test_open_loop_copy_first_cut():
-    """The first cut's amplifier outputs are g1 g2."""
+def released_text():
     files = ["lwt_gm", "lwt_vicore", "lwt_mult", "lwt_cmfb"]
-    text = "".join((ROOT / "sizing/candidates/first_cut" / f"{f}.spice").read_text() for f in files)
-    head = cb.open_loop_copy(text).splitlines()[0]
+    return "".join((ROOT / "cells" / f"{f}.spice").read_text() + "\n" for f in files)
+
+
+def test_open_loop_copy_released():
+    """The released cell's amplifier outputs are g1 g2."""
+    head = cb.open_loop_copy(released_text()).splitlines()[0]
     assert head.endswith("vdd vss g1 g2 gq1 gq2")
 
 
@@ -277,8 +292,10 @@ def test_offset_copy():
     assert got == {
         "x1.xcore.xa1.xi": ("v.x1.xcore.xa1.vvt_xi", "xa1.xi", pytest.approx(0.828164, rel=1e-5)),
         "x1.xcore.xa1.xl": ("v.x1.xcore.xa1.vvt_xl", "xa1.xl", pytest.approx(0.787734, rel=1e-5)),
+        "x1.xcore.xa1.xb": ("v.x1.xcore.xa1.vvt_xb", "xa1.xb", pytest.approx(2.928, rel=1e-5)),
         "x1.xcore.xa2.xi": ("v.x1.xcore.xa2.vvt_xi", "xa2.xi", pytest.approx(0.828164, rel=1e-5)),
         "x1.xcore.xa2.xl": ("v.x1.xcore.xa2.vvt_xl", "xa2.xl", pytest.approx(0.787734, rel=1e-5)),
+        "x1.xcore.xa2.xb": ("v.x1.xcore.xa2.vvt_xb", "xa2.xb", pytest.approx(2.928, rel=1e-5)),
         "x1.xcore.xt": ("v.x1.xcore.vvt_xt", "xcore.xt", pytest.approx(0.870082, rel=1e-5)),
         "x1.xmult.xm1": ("v.x1.xmult.vvt_xm1", "xmult.xm1", pytest.approx(2.178, rel=1e-5)),
         "x1.xmult.xm2": ("v.x1.xmult.vvt_xm2", "xmult.xm2", pytest.approx(2.178, rel=1e-5)),
@@ -294,6 +311,121 @@ def test_offset_copy():
 def test_offset_copy_refuses(edit, words):
     with pytest.raises(ValueError, match=words):
         cb.offset_copy(edit((CASES / "tiny.spice").read_text()), AVT)
+
+
+# fold margin
+
+def test_fold_margin_known():
+    """Sides of 39 and 41 uA against a 53 uA tail: 39 - 53 = -14 uA, 39/53."""
+    sides = [[25e-6, 14e-6], [26e-6, 15e-6]]
+    margin, ratio = cb.fold_margin(sides, [34e-6, 19e-6])
+    assert margin == pytest.approx(-14e-6, rel=1e-9)
+    assert ratio == pytest.approx(39 / 53, rel=1e-9)
+    assert cb.fold_margin(sides[::-1], [19e-6, 34e-6]) == (pytest.approx(margin), pytest.approx(ratio))
+
+
+def test_fold_margin_positive():
+    """Sides of 70 and 69 uA against a 40 uA tail: 29 uA, 1.725, either order."""
+    for sides in ([[50e-6, 20e-6], [48e-6, 21e-6]], [[48e-6, 21e-6], [50e-6, 20e-6]]):
+        margin, ratio = cb.fold_margin(sides, [30e-6, 10e-6])
+        assert margin == pytest.approx(29e-6, rel=1e-9)
+        assert ratio == pytest.approx(1.725, rel=1e-9)
+
+
+@pytest.mark.parametrize("sides, tail, words", [
+    ([[1e-6, 1e-6]], [1e-6], "two sides"),
+    ([[1e-6], []], [1e-6], "two sides"),
+    ([[1e-6], [1e-6]], [], "two sides"),
+    ([[1e-6], [math.nan]], [1e-6], "side current"),
+    ([[1e-6], [-1e-6]], [1e-6], "side current"),
+    ([[1e-6], [1e-6]], [0.0], "tail current"),
+])
+def test_fold_margin_refuses(sides, tail, words):
+    with pytest.raises(ValueError, match=words):
+        cb.fold_margin(sides, tail)
+
+
+def tiny_fold():
+    cand = cb.load_candidate(CASES / "candidate.toml")
+    _, devices = cb.offset_copy((CASES / "tiny.spice").read_text(), AVT)
+    return cb.fold_devices(cand["fold"], devices)
+
+
+def test_fold_devices_tiny():
+    found = tiny_fold()
+    pfet, nfet = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
+    assert found == {
+        f"x1.xcore.{a}": dict(sides=[[("xi", f"x1.xcore.{a}.xi", pfet)], [("xl", f"x1.xcore.{a}.xl", nfet)]],
+                              tail=[("xb", f"x1.xcore.{a}.xb", pfet)])
+        for a in ("xa1", "xa2")}
+    assert cb.fold_vectors(found, 0) == [
+        ("fold0_a1_xi", "@m.x1.xcore.xa1.xi.msky130_fd_pr__pfet_01v8[id]"),
+        ("fold0_a1_xl", "@m.x1.xcore.xa1.xl.msky130_fd_pr__nfet_01v8[id]"),
+        ("fold0_a1_xb", "@m.x1.xcore.xa1.xb.msky130_fd_pr__pfet_01v8[id]"),
+        ("fold0_a2_xi", "@m.x1.xcore.xa2.xi.msky130_fd_pr__pfet_01v8[id]"),
+        ("fold0_a2_xl", "@m.x1.xcore.xa2.xl.msky130_fd_pr__nfet_01v8[id]"),
+        ("fold0_a2_xb", "@m.x1.xcore.xa2.xb.msky130_fd_pr__pfet_01v8[id]"),
+    ]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda t: t.replace("XB vdd", "XB2 vdd"), "no MOS device x1.xcore.xa1.xb "),
+    (lambda t: t.replace("XB vdd vdd vss vss sky130_fd_pr__pfet_01v8 W=4 L=1",
+                         "XB vdd vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4"), "no MOS device x1.xcore.xa1.xb "),
+    (lambda t: t.replace("Xa2 b", "Xa3 b"), "no MOS device x1.xcore.xa2.xi "),
+])
+def test_fold_devices_missing(edit, words):
+    """A renamed or replaced device fails by name, before any run."""
+    cand = cb.load_candidate(CASES / "candidate.toml")
+    _, devices = cb.offset_copy(edit((CASES / "tiny.spice").read_text()), AVT)
+    with pytest.raises(ValueError, match=words):
+        cb.fold_devices(cand["fold"], devices)
+
+
+def test_fold_figures():
+    """Amplifier 1's sides 3 and 5 uA against a 2 uA tail; amplifier 2's 7 and 4 against 8."""
+    figs = {"fold127_a1_xi": 3e-6, "fold127_a1_xl": 5e-6, "fold127_a1_xb": 2e-6,
+            "fold127_a2_xi": 7e-6, "fold127_a2_xl": 4e-6, "fold127_a2_xb": 8e-6}
+    got = cb.fold_figures(tiny_fold(), 127, figs)
+    assert got == {"x1.xcore.xa1": (pytest.approx(1e-6), pytest.approx(1.5)),
+                   "x1.xcore.xa2": (pytest.approx(-4e-6), pytest.approx(0.5))}
+    del figs["fold127_a2_xb"]
+    with pytest.raises(KeyError):
+        cb.fold_figures(tiny_fold(), 127, figs)
+
+
+def test_fold_devices_released():
+    """The released candidate's fold names are pfet sources and nfet tails in both amplifiers."""
+    cand = cb.load_candidate(ROOT / "sizing/candidates/released/candidate.toml")
+    _, devices = cb.offset_copy(released_text(), AVT)
+    found = cb.fold_devices(cand["fold"], devices)
+    assert list(found) == ["x1.xcore.xa1", "x1.xcore.xa2"]
+    for amp in found.values():
+        assert [[d[2] for d in side] for side in amp["sides"]] == [["sky130_fd_pr__pfet_01v8"] * 2] * 2
+        assert [d[2] for d in amp["tail"]] == ["sky130_fd_pr__nfet_01v8"] * 2
+
+
+def test_held_deck_reads_fold_at_end_codes():
+    cand = cb.load_candidate(CASES / "candidate.toml")
+    deck = cb.held_deck(cand, "tt", tiny_fold())
+    lines = deck.splitlines()
+    for code in cb.FOLD_CODES:
+        want = f"let fold{code}_a2_xb = @m.x1.xcore.xa2.xb.msky130_fd_pr__pfet_01v8[id]"
+        assert want in lines
+        assert lines.index(want) > lines.index(f"print idd{code}")
+    assert not any(l.startswith("let fold64") for l in lines)
+
+
+def test_table_fold_rows():
+    cand = cb.load_candidate(CASES / "candidate.toml")
+    figures = {("tt", "fold"): {0: {"x1.xcore.xa1": (-14e-6, 0.736), "x1.xcore.xa2": (2e-6, 1.04)},
+                                127: {"x1.xcore.xa1": (5e-6, 1.1), "x1.xcore.xa2": (-3.5e-6, 0.9)}}}
+    text, missing = cb.table(cand, figures)
+    rows = text.splitlines()
+    assert "| fold less tail, xa1, code 0 (uA) | -14.0 | FAILED | FAILED | FAILED |" in rows
+    assert "| fold over tail, xa1, code 0 | 0.736 | FAILED | FAILED | FAILED |" in rows
+    assert "| fold less tail, xa2, code 127 (uA) | -3.5 | FAILED | FAILED | FAILED |" in rows
+    assert "slow_cold fold" in missing and "tt fold" not in missing
 
 
 def test_kit_matching_constants():

@@ -17,6 +17,8 @@ XT t vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 XI out in vdd vdd sky130_fd_pr__pfet_01v8 W = 100 L = 0.5 nf=2
 XL out out vss vss sky130_fd_pr__nfet_01v8 W=10 L=1
 + m=2
+* tail
+XB vdd vdd vss vss sky130_fd_pr__pfet_01v8 W=4 L=1
 .ends tiny_amp
 
 .subckt lwt_mult g1 g2 o1 o2 itune vdd vss

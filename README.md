@@ -210,22 +210,27 @@ figure failed, and then exits non-zero. `python3 benches/crossings.py
 
 ## Commands
 
-    make sim      # the main job: the filter's AC response (both end codes) and function at tt
+    make sim      # the main job: lwt_gm drawn, then the filter's AC response (both end codes) and function at tt
     make test     # the tests: pytest, the drawn cell, signoff run on the filter and on the drawn cell, the pending list
 
 `make layout` draws lwt_gm into build/layout/lwt_gm.gds (never
-committed), and `make layout-plot` remakes doc/plots/lwt_gm_layout.png from
-it. `make pin-caps` reads the drawn cell's pin capacitance from its
-extraction and gives the ladder's node MIMs less the pins of the cells on
-each node (sizing/pin_caps.py). `make sizing` reruns the node-capacitor sizing on the released cell
+committed). `make sim` and `make signoff` run it first, because every
+filter bench simulates the extracted cell. `make layout-plot` remakes
+doc/plots/lwt_gm_layout.png from it. `make pin-caps` reads the drawn
+cell's pin capacitance from its extraction and gives the ladder's node
+MIMs less the pins of the cells on each node (sizing/pin_caps.py).
+`make sizing` reruns the node-capacitor sizing on the released cell
 (sizing/ladder_corners.py) and the DAC and mirror sizing
-(sizing/dac_bias.py). `make sizing-first-cut` and `make gm-sweep` rerun the
-first cut's cell and ladder sizing and its Gm sweep on its copies in
-`sizing/candidates/first_cut`. `make plots` remakes the datasheet's
-curves. `make cell-budget` runs one
-cell of each candidate in `sizing/candidates/` at the four locked corners
-(sizing/cell_budget.py), and `make code-sweep` and `make crossings` are the
-two records described under Benches.
+(sizing/dac_bias.py). `make plots` remakes the datasheet's curves.
+
+`make cell-budget` runs one released cell (`sizing/candidates/released`,
+which points at `cells/`) at the four locked corners with ideal bias
+currents (sizing/cell_budget.py). Besides noise, IM3, Gm, the lag at each
+corner's full-code cutoff, the core-loop margins and offset, it prints
+each core amplifier's fold margin at both end codes. The first cut's
+sizing scripts and the candidate cells that were not chosen are in git
+history only, last in commit e6b194d. `make code-sweep` and
+`make crossings` are the two records described under Benches.
 
 ## Tools
 

@@ -1,13 +1,14 @@
 # The complementary cell in the filter
 
-The complementary cell (candidate C of doc/notes/cell-candidates.md) replaced
-the first cut in cells/ in this release. This note records the failures met
-while it went into the filter, each with its cause and fix, and the figures
-that decided each change. The filter figures are from signoff runs of the
-schematic: single benches with `signoff sim signoff/filter.toml BENCH
---corner C`, or plain ngspice decks of the im3 and ac benches on the same
-cells where a figure needed finer points. The first cut is kept in
-sizing/candidates/first_cut.
+The complementary cell (candidate C of doc/notes/cell-candidates.md)
+replaced the first cut in cells/ in this release. This note records the
+failures met while it went into the filter, each with its cause and fix,
+and the figures that decided each change. The filter figures are from
+signoff runs of the schematic: single benches with `signoff sim
+signoff/filter.toml BENCH --corner C`, or plain ngspice decks of the im3
+and ac benches on the same cells where a figure needed finer points. The
+first cut is kept in git history only, last in commit e6b194d
+(sizing/candidates/first_cut).
 
 What the filter took from the cell-level candidate, unchanged:
 - the nfet quad and its cascodes;

@@ -4,19 +4,25 @@ Four cells were compared on the cell budgets before the filter was
 rebuilt. Candidate C was chosen. Its noise, offset, IM3 and loop margins met
 or approached the cell budgets, while its excess phase and Gm still moved
 over the corners. C then went into the filter with the changes of
-doc/notes/c-in-filter.md, and it is the released cell in cells/. The
-folders in sizing/candidates keep each candidate as it was judged here,
-and C at its last cell-level iteration. sizing/candidates/released points
-at cells/ (figures at the end of this note).
+doc/notes/c-in-filter.md, and it is the released cell in cells/.
+sizing/candidates/released points at cells/ (figures at the end of this
+note). The four candidates as they were judged here, with C at its last
+cell-level iteration, are kept in git history only. Commit e6b194d is the
+last that holds their folders (sizing/candidates/first_cut, amp_change,
+constant_sum and complementary), and you can read a file of it with, for
+example, `git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`.
 
-All figures below come from `make cell-budget` (sizing/cell_budget.py on
-each sizing/candidates/*/candidate.toml). Each is one cell on the schematic
-in ngspice with ideal bias currents, inputs and outputs held on the
-candidate's vcm. Noise is input-referred at 2 MHz and full code. Offset is
-the sigma of 20 fixed mismatch seeds at tt. IM3 is computed from the fitted
-a3/a1 for two tones of 0.1 V peak. The lag is the phase of Gm(jw) at each
-corner's own full-code cutoff, scaled from the candidate's tt cutoff by its
-Gm and the MIM corner.
+The candidates' figures below came from `make cell-budget` as it then was
+(sizing/cell_budget.py on each sizing/candidates/*/candidate.toml). Each is
+one cell on the schematic in ngspice with ideal bias currents, inputs and
+outputs held on the candidate's vcm. Noise is input-referred at 2 MHz and
+full code. Offset is the sigma of 20 fixed mismatch seeds at tt. IM3 is
+computed from the fitted a3/a1 for two tones of 0.1 V peak. The lag is the
+phase of Gm(jw) at each corner's own full-code cutoff against its phase at
+100 kHz. That cutoff is scaled from the candidate's tt cutoff (fc_full_tt
+of its candidate.toml) by the cell's full-code Gm at the corner over its
+Gm at tt, and by the typical MIM density over the corner's (2.00 fF/um2
+against 1.78 when low and 2.23 when high).
 
 ## The candidates
 
@@ -41,8 +47,9 @@ Gm and the MIM corner.
 | cell current at code 127, uA | 690 / 710 / 637 / 653 | 536 / 550 / 482 / 510 | 727 / 731 / 709 / 723 | 569 / 466 / 549 / 679 |
 
 The C column is the iteration of commit ec5d7d3. sizing/candidates/complementary
-now holds C's last cell-level iteration: the amplifier-held replica bias,
-and no resistive share in the triode tail. With the same command it reads:
+of commit e6b194d holds C's last cell-level iteration: the amplifier-held
+replica bias, and no resistive share in the triode tail. With the same
+command it reads:
 - noise 30.5 / 31.3 / 38.4 / 33.3 nV/rtHz;
 - IM3 -64.5 / -50.9 / -54.5 / -56.3 dBc;
 - Gm 922 / 818 / 725 / 857 uS at code 127;
@@ -90,15 +97,16 @@ The capacitors cancel the lag only where gm1/g_t, the quad's gm over the
 triode's conductance, has its tt value. In C it moves from 2.5 at fast_hot
 to 4.6 at slow_cold, because the triode's V_DS does not follow U_T. Over
 the corners the lag therefore spreads from -2 to +20 deg, and Gm from 551
-to 748 uS. `python3 sizing/ladder_corners.py --cells sizing/candidates/complementary
---fc-min 22e6 --fc-max 32e6 --peak-max 3 --shape-max 3` sized the node
-capacitors from C's measured two-port at the four corners against the rows
-with margin. Its best set (0.87, 6.64 and 5.33 pF a side, evaluated again
-with `--caps 0.873 6.642 5.333`) left slow_cold at 15 MHz and 14.6 dB at
-twice the cutoff, and fast_hot with 5.8 dB of peaking. These figures come
-from the model of the ladder with the measured cell, not from a filter
-run. A filter built from it would lose rows that the first
-cut meets at slow_cold, so it was not built.
+to 748 uS. `python3 sizing/ladder_corners.py --cells
+sizing/candidates/complementary --fc-min 22e6 --fc-max 32e6 --peak-max 3
+--shape-max 3` (the folder is in git history only, commit e6b194d) sized
+the node capacitors from C's measured two-port at the four corners against
+the rows with margin. Its best set (0.87, 6.64 and 5.33 pF a side,
+evaluated again with `--caps 0.873 6.642 5.333`) left slow_cold at 15 MHz
+and 14.6 dB at twice the cutoff, and fast_hot with 5.8 dB of peaking. These
+figures come from the model of the ladder with the measured cell, not from
+a filter run. A filter built from it would lose rows that the first cut
+meets at slow_cold, so it was not built.
 
 The next step is in the bias, not the cell. A replica finger of the triode
 device must be held by an amplifier at a V_DS proportional to temperature,
@@ -108,11 +116,12 @@ triode device, did not track. Its pair left weak inversion at some corners,
 its narrow replica did not match the wide triode fingers, and the resistive
 tail share added current that does not follow the replica.
 
-The second replica, now C's lwt_bias.spice, holds one 2 um finger of the
-triode device with an amplifier, at the triode pair's V_SG. The amplifier's inputs are two nfet followers at current densities
-64 apart, so the loop holds the replica's V_SD at n U_T ln 64. One cell
-with this bias block (ngspice operating point, schematic, C's other files
-as committed) read these figures:
+The second replica, C's lwt_bias.spice as of commit e6b194d, holds one 2 um
+finger of the triode device with an amplifier, at the triode pair's V_SG.
+The amplifier's inputs are two nfet followers at current densities 64
+apart, so the loop holds the replica's V_SD at n U_T ln 64. One cell with
+this bias block (ngspice operating point, schematic, C's other files as
+committed) read these figures:
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -148,24 +157,60 @@ carried the resistor's corner, so Gm fell by a quarter at the slow corners.
 
 ## The released cell
 
-One cell of cells/ as released (`python3 sizing/cell_budget.py
-sizing/candidates/released/candidate.toml`, schematic, ideal bias currents
-at the levels that cells/lwt_bias gives in the dac bench of this release's
-signoff run), tt / slow_cold / slow_hot / fast_hot:
+One cell of cells/ as released, from `make cell-budget` (`python3
+sizing/cell_budget.py sizing/candidates/released/candidate.toml`, schematic,
+ngspice, ideal bias currents at the levels that cells/lwt_bias gives in the
+dac bench of this release's signoff run):
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | noise at 2 MHz, nV/rtHz | 41.2 | 41.3 | 53.7 | 44.8 |
 | IM3, 2 x 0.1 V peak, dBc | -69.9 | -53.4 | -61.5 | -63.9 |
 | Gm at code 127, uS | 649 | 634 | 509 | 587 |
-| lag at the scaled full-code cutoff, deg | 8.3 | 2.4 | -0.6 | 9.9 |
-| core loop margin dm / cm, code 0, deg | 71.7 / 56.0 | 64.0 / 53.1 | 70.4 / 50.4 | 72.8 / 57.6 |
-| core loop margin dm / cm, code 127, deg | 61.0 / 64.4 | 53.5 / 59.6 | 55.6 / 63.6 | 63.1 / 64.8 |
+| full-code cutoff, scaled from 36.2 MHz at tt, MHz | 36.2 | 31.7 | 25.5 | 36.7 |
+| lag of Gm at that cutoff, deg | 8.1 | 2.3 | -0.6 | 9.8 |
+| core loop margin dm / cm, code 0, deg | 71.7 / 56.1 | 63.9 / 53.2 | 70.4 / 50.6 | 72.8 / 57.7 |
+| core loop margin dm / cm, code 127, deg | 61.1 / 64.6 | 53.6 / 59.7 | 55.6 / 63.8 | 63.1 / 64.9 |
 | triode V_DS, code 127, V | 0.157 | 0.135 | 0.189 | 0.193 |
-| cell supply current, code 127, uA | 675 | 517 | 583 | 845 |
+| fold less tail, each core amplifier, code 0, uA | -5.1 | -4.8 | -4.0 | -4.1 |
+| fold over tail, each core amplifier, code 0 | 0.737 | 0.616 | 0.724 | 0.847 |
+| fold less tail, each core amplifier, code 127, uA | -13.8 | -13.5 | -12.2 | -12.8 |
+| fold over tail, each core amplifier, code 127 | 0.738 | 0.694 | 0.740 | 0.791 |
+| cell supply current, code 127, uA | 675 | 517 | 582 | 845 |
 
-Offset at tt: sigma 4.76 mV at code 0 and 3.45 at code 127 over 20 seeds
-(3.69 and 2.85 summed from the devices). The CMFB-driven sources lead at
+Offset at tt: sigma 4.75 mV at code 0 and 3.45 at code 127 over 20 seeds
+(3.68 and 2.85 summed from the devices). The CMFB-driven sources lead at
 code 0 and the quad at code 127. These loop margins are the cell's on an
 ideal 4.8 pF load. The filter's core_loop bench, with the cell on node 1
 among its neighbours, reads less (46.7 deg at slow_cold, code 127).
+
+The scaled cutoff is not the filter's own. At slow_hot the schematic
+filter's signoff run read 20.8 MHz against the 25.5 MHz scaled here. The
+cell's phase is flat there, and the same gm_ac tables give a lag of
+-1.0 deg at 20.8 MHz.
+
+### Fold margin of the core amplifiers
+
+Each side of lwt_vicore_amp must carry, in its fold sources XS and XSF,
+more than the amplifier's whole tail XT plus XTF. Otherwise a large input
+that steers the whole tail to one side empties that side's fold node, and
+a cell with this fault had a second operating point at code 0 (see
+"Failures met while building C" above). The budget reads each device's
+[id] at the held cell's operating point at both end codes. The device
+names are in the candidate's [fold] table, and a name that the netlist
+lacks stops the budget before any run. The two amplifiers read alike, and
+each one's smaller side is given.
+
+The margin is negative at every corner and at both end codes. At code 0
+the fixed shares decide it. At tt, with 6.52 uA into ibias, XSF carries
+14.1 uA (2.16 times ibias) and XTF 19.1 uA (2.93 times), where the
+netlist's comments give 3 and 2 times. Both are L = 2 devices that copy
+L = 1 diodes (XB5 and XB0), and at unequal L the copy does not follow
+W/L. A test structure run for this note (tt, schematic, the diode with an
+L = 2 copy and an L = 1 copy of equal W/L) read 2.90 against 2.03 times
+for the nfet tail share and 2.20 against 2.90 times for the pfet fold
+share. At code 127 the code-scaled shares add 24.7 uA to each fold and
+33.6 uA to the tail, so the margin falls to -13.8 uA. The fix belongs in
+cells/lwt_vicore.spice: fixed shares at the diodes' L, and code-scaled
+fold sources above the code-scaled tail, so that the margin is positive at
+every corner and code.

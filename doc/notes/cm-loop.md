@@ -1,8 +1,10 @@
 # Common-mode loop margin at node 1, code 0
 
-*The first cut.* This note is about the first-cut transconductor, kept in
-sizing/candidates/first_cut; the complementary cell replaced it in cells/
-in this release (doc/notes/c-in-filter.md).
+*The first cut.* This note is about the first-cut transconductor, which the
+complementary cell replaced in cells/ in this release
+(doc/notes/c-in-filter.md). The first cut's blocks and the scripts that
+sized it are kept in git history only, last in commit e6b194d (for example
+`git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`).
 
 **Failure.** At code 0 the common-mode loop of node 1, which carries four
 cells' CMFB, read 34 deg, and node 3 read 46 deg at code 127

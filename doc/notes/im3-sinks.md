@@ -1,8 +1,10 @@
 # IM3 limited by the CMFB sinks at the lowest output swing
 
-*The first cut.* This note is about the first-cut transconductor, kept in
-sizing/candidates/first_cut; the complementary cell replaced it in cells/
-in this release (doc/notes/c-in-filter.md).
+*The first cut.* This note is about the first-cut transconductor, which the
+complementary cell replaced in cells/ in this release
+(doc/notes/c-in-filter.md). The first cut's blocks and the scripts that
+sized it are kept in git history only, last in commit e6b194d (for example
+`git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`).
 
 **Failure.** IM3 read -34.8 dBc against the -35 dBc row at tt, code 127
 (benches/im3.sp, two tones of 200 mVpp differential each at 8 and 9 MHz,

@@ -5,7 +5,8 @@ and itune lines and the start-up described here are in the released
 lwt_bias. Its vcm (10 uA through 45 kOhm below vdd, 1.34 V at tt) and its
 ibias pins (copies of a triode replica's current) replaced the 0.25 V vcm
 string and the 5 uA ibias units described here (doc/notes/c-in-filter.md;
-the first cut's block is in sizing/candidates/first_cut).
+the first cut's block is in git history only, `git show
+e6b194d:sizing/candidates/first_cut/lwt_bias.spice`).
 
 lwt_bias derives every bias of the filter from iref (10 uA). Its outputs
 are the DAC's 20 uA reference (iunit), the fan-out of the DAC's current to

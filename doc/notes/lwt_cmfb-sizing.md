@@ -1,8 +1,10 @@
 # lwt_cmfb: output sinks and common-mode feedback
 
-*The first cut.* This note is about the first-cut transconductor, kept in
-sizing/candidates/first_cut; the complementary cell replaced it in cells/
-in this release (doc/notes/c-in-filter.md).
+*The first cut.* This note is about the first-cut transconductor, which the
+complementary cell replaced in cells/ in this release
+(doc/notes/c-in-filter.md). The first cut's blocks and the scripts that
+sized it are kept in git history only, last in commit e6b194d (for example
+`git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`).
 
 Each output of lwt_gm sources I_t from the quad (M3/M4 in lwt_mult), and
 lwt_cmfb takes it back in two sink pairs. A fixed matched pair carries

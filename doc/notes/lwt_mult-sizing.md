@@ -1,8 +1,10 @@
 # lwt_mult: the translinear multiplier
 
-*The first cut.* This note is about the first-cut transconductor, kept in
-sizing/candidates/first_cut; the complementary cell replaced it in cells/
-in this release (doc/notes/c-in-filter.md).
+*The first cut.* This note is about the first-cut transconductor, which the
+complementary cell replaced in cells/ in this release
+(doc/notes/c-in-filter.md). The first cut's blocks and the scripts that
+sized it are kept in git history only, last in commit e6b194d (for example
+`git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`).
 
 lwt_mult scales the core's triode currents by the tune current. The quad
 M1-M4 has one W/L and works in weak or moderate inversion, so
@@ -19,13 +21,14 @@ I1 is meant to equal I_t at full code (12.8 uA into itune, times 8, is
 102.4 uA), so that the law is exact there and the tail keeps the whole M17
 drop. The first cut has I1 = 98.2 uA ([sizing: triode]) and a tail of
 184 uA at the tt operating point, so I_t = 92 uA, because the tail's mirror
-sees 0.26 V of V_SD against its diode's 0.9 V. `make gm-sweep` (tt, schematic) read
-Gm/(F I_t/V_cm) = 0.97 at full code and 1.38 at code 0.
+sees 0.26 V of V_SD against its diode's 0.9 V. `make gm-sweep` at commit
+e6b194d (tt, schematic) read Gm/(F I_t/V_cm) = 0.97 at full code and 1.38
+at code 0.
 
 ## Sizes
 
-The figures in brackets come from `python3 sizing/gm_cell.py` (tt, 27 C,
-schematic).
+The figures in brackets come from `python3 sizing/gm_cell.py` at commit
+e6b194d (tt, 27 C, schematic).
 
 - M17, pfet_01v8_lvt W=5 L=0.5 in triode with its gate at vss. It drops
   0.259 V at 205 uA ([sizing: R_on]). It is lvt because its overdrive

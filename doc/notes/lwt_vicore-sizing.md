@@ -1,8 +1,10 @@
 # lwt_vicore: the feedback V-I core
 
-*The first cut.* This note is about the first-cut transconductor, kept in
-sizing/candidates/first_cut; the complementary cell replaced it in cells/
-in this release (doc/notes/c-in-filter.md).
+*The first cut.* This note is about the first-cut transconductor, which the
+complementary cell replaced in cells/ in this release
+(doc/notes/c-in-filter.md). The first cut's blocks and the scripts that
+sized it are kept in git history only, last in commit e6b194d (for example
+`git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`).
 
 Each side of lwt_vicore is a folded-cascode amplifier that forces the drain
 X of its triode device (M13, M14, gates at vdd) to the cell input. The
@@ -14,10 +16,10 @@ through M1 and its cascode back to X.
 
 ## Sizes
 
-The figures in brackets come from `python3 sizing/gm_cell.py` (tt, 27 C,
-schematic). The mismatch and pole figures are hand estimates from the
-kit's matching constants and the devices' gm and capacitance at the tt
-operating point.
+The figures in brackets come from `python3 sizing/gm_cell.py` at commit
+e6b194d (tt, 27 C, schematic). The mismatch and pole figures are hand
+estimates from the kit's matching constants and the devices' gm and
+capacitance at the tt operating point.
 
 - Triode pair, W/L 1.58 (W=4.75 L=3). It carries I1 = 98.2 uA at
   V_X = 0.25 V with g_t = 0.343 mS ([sizing: triode]), near I_t at full
@@ -52,8 +54,9 @@ operating point.
 
 The cascode gates give the fold sinks and the load mirror less room than
 the first cut intended (0.15 V and 0.3 V). An operating-point run made for
-this note (one lwt_gm in the held-cell fixture of sizing/spice.py, inputs
-and outputs held at 0.25 V, 12.8 uA into itune, tt, schematic) read:
+this note (one lwt_gm in the held-cell fixture of sizing/spice.py at commit
+e6b194d, inputs and outputs held at 0.25 V, 12.8 uA into itune, tt,
+schematic) read:
 
 | device | current | V_DS or V_SD | vdsat |
 |---|---|---|---|

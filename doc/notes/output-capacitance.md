@@ -1,14 +1,17 @@
 # Offset-sized fixed sinks loaded the ladder nodes
 
-*The first cut.* This note is about the first-cut transconductor, kept in
-sizing/candidates/first_cut; the complementary cell replaced it in cells/
-in this release (doc/notes/c-in-filter.md).
+*The first cut.* This note is about the first-cut transconductor, which the
+complementary cell replaced in cells/ in this release
+(doc/notes/c-in-filter.md). The first cut's blocks and the scripts that
+sized it are kept in git history only, last in commit e6b194d (for example
+`git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`).
 
 **Failure.** With the fixed output sink pair at the plan's 900 um2 (W=105
-L=8.5), one cell output measured 0.55 pF (sizing/ladder.py's two-port run,
-tt, schematic). Node 1 carries four outputs, so it had 2.2 pF of pins
-against a whole node capacitance Cu of about 1.8 pF for a 28-30 MHz
-cutoff, and the cutoff could not have reached its target.
+L=8.5), one cell output measured 0.55 pF (the two-port run of
+sizing/ladder.py, commit e6b194d, tt, schematic). Node 1 carries four
+outputs, so it had 2.2 pF of pins against a whole node capacitance Cu of
+about 1.8 pF for a 28-30 MHz cutoff, and the cutoff could not have reached
+its target.
 
 **Cause.** The sink's drain-side capacitance (C_dd 0.36 pF at 900 um2,
 long channel, 0.25 V drain) is set by its area, which the plan chose for

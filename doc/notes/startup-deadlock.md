@@ -1,8 +1,10 @@
 # A dead start with the ladder nodes at 0 V (second review, case 1)
 
-*The first cut.* This note is about the first-cut transconductor, kept in
-sizing/candidates/first_cut; the complementary cell replaced it in cells/
-in this release (doc/notes/c-in-filter.md).
+*The first cut.* This note is about the first-cut transconductor, which the
+complementary cell replaced in cells/ in this release
+(doc/notes/c-in-filter.md). The first cut's blocks and the scripts that
+sized it are kept in git history only, last in commit e6b194d (for example
+`git show e6b194d:sizing/candidates/first_cut/lwt_gm.spice`).
 
 **Case (read from the plan).** With fixed output sinks at 0.75 I_t, the
 ladder nodes at 0 V and iref already on, node 1 gets current only from the
