@@ -48,7 +48,8 @@ Rt6 s6 tune6 1k
 .func burst(a, f, k) {a*sin(2*pi*f*(time - tstart(k)))*u(time - tstart(k))*u(tstart(k) + tburst - time)}
 
 * input, one tone a burst through the mixer's 500 ohm a side
-* The largest burst, 0.45 V peak a side about vcm, swings each source to vdd.
+* The largest burst, 0.45 V peak a side about vcm, swings each source to about
+* vdd (vcm sits 0.41 V below vdd at fast_hot and 0.53 V at slow_hot).
 Binp sp vcm v = {burst(0.1, fin, 0) + burst(0.25, fin, 1) + burst(0.45, fin, 2)
 + + burst(0.1, fout, 3) + burst(0.25, fout, 4) + burst(0.45, fout, 5)}
 Einn sn vcm sp vcm -1
