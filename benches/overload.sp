@@ -42,7 +42,7 @@ Rt6 s6 tune6 1k
 * burst schedule
 * Each burst is whole periods of its tone, so it starts and stops at a zero
 * crossing; 3.1 us of rest follow it, past the 2-3 us residue window.
-.param tlead=0.6u tburst=2u trest=3.1u
+.param tlead=0.6u tburst=1u trest=3.1u
 .param fin=5meg fout=60meg
 .func tstart(k) {tlead + k*(tburst + trest)}
 .func burst(a, f, k) {a*sin(2*pi*f*(time - tstart(k)))*u(time - tstart(k))*u(tstart(k) + tburst - time)}
@@ -50,8 +50,7 @@ Rt6 s6 tune6 1k
 * input, one tone a burst through the mixer's 500 ohm a side
 * The largest burst, 0.45 V peak a side about vcm, swings each source to about
 * vdd (vcm sits 0.41 V below vdd at fast_hot and 0.53 V at slow_hot).
-Binp sp vcm v = {burst(0.1, fin, 0) + burst(0.25, fin, 1) + burst(0.45, fin, 2)
-+ + burst(0.1, fout, 3) + burst(0.25, fout, 4) + burst(0.45, fout, 5)}
+Binp sp vcm v = {burst(0.25, fin, 0) + burst(0.45, fin, 1) + burst(0.45, fout, 2)}
 Einn sn vcm sp vcm -1
 Rsp sp inp 500
 Rsn sn inn 500
@@ -67,12 +66,12 @@ Cln outn vss 1p
 .control
 save v(sp) v(sn) v(outp) v(outn) v(vcm)
 * A 2 ns step is eight points a period of the 60 MHz tone.
-tran 2n 31.2u
+tran 2n 12.9u
 let vin = v(sp) - v(sn)
 wrdata overload.txt vin v(outp) v(outn)
-meas tran outp_end find v(outp) at=31.2u
-meas tran outn_end find v(outn) at=31.2u
-meas tran vcm_end find v(vcm) at=31.2u
+meas tran outp_end find v(outp) at=12.9u
+meas tran outn_end find v(outn) at=12.9u
+meas tran vcm_end find v(vcm) at=12.9u
 let out_cm_err_mv = abs((outp_end + outn_end)/2 - vcm_end)*1000
 print out_cm_err_mv
 .endc

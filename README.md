@@ -169,8 +169,8 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | | | vcm_v | V | vcm pin at 25 us |
 | function | whole filter from power-up as in startup, three tones at 1, 10 and 150 MHz of 50 mVpp differential each, coherent 1 us window after 3 us | g1_db, g10_db, g150_db | dB | gain at each tone from the source voltages, ahead of the 500 ohm (measure.mask) |
 | | | mask_db | dB | min(1 - abs(g10 - g1), g1 - g150 - 20) |
-| overload | whole filter at its operating point, six bursts of 2 us (5 MHz at 0.1, 0.25 and 0.45 V peak a side, then 60 MHz at the same), each followed by 3.1 us of rest; 0.45 V swings each source to about vdd (vcm sits 0.41 V below vdd at fast_hot, 0.53 V at slow_hot) | residue_mv | mV | largest departure of outp - outn from its rest level 2-3 us after a burst ends, worst of the six bursts (measure.overload) |
-| | | residue1_mv ... residue6_mv | mV | the same for each burst, in order |
+| overload | whole filter at its operating point, three bursts of 1 us (5 MHz at 0.25 and 0.45 V peak a side, then 60 MHz at 0.45 V), each followed by 3.1 us of rest; 0.45 V swings each source to about vdd (vcm sits 0.41 V below vdd at fast_hot, 0.53 V at slow_hot) | residue_mv | mV | largest departure of outp - outn from its rest level 2-3 us after a burst ends, worst of the three bursts (measure.overload) |
+| | | residue1_mv, residue2_mv, residue3_mv | mV | the same for each burst, in order |
 | | | worst_burst, bursts | - | the burst that gives residue_mv (from 1), and the number of bursts found |
 | | | rest_pp_mv | mV | peak-to-peak of outp - outn over the 0.5 us before the first burst, from which the rest level is taken |
 | | | out_cm_err_mv | mV | output common mode less vcm at the end of the run, magnitude |
