@@ -26,8 +26,8 @@ XRC t tc vss sky130_fd_pr__res_high_po W=2 L=6
 XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=170 L=20 nf=4 ad=31 as=31 pd=179 ps=179
 
 * amplifiers, biased from the I_t lines
-XA1 x1 inp g1 vbn vbp ibias vpb vcn vcp vdd vss lwt_vicore_amp
-XA2 x2 inn g2 vbn vbp ibias vpb vcn vcp vdd vss lwt_vicore_amp
+XA1 x1 inp g1 vtn vpf vcn vcp vdd vss lwt_vicore_amp
+XA2 x2 inn g2 vtn vpf vcn vcp vdd vss lwt_vicore_amp
 
 * bias lines from ibias
 * nfet diode, 5 uA at tt (the replica current of lwt_bias)
@@ -35,48 +35,61 @@ XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 * pfet line vpb for the tail and the cascode gates
 XB6 vpb ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XB5 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* vcas: two stacked diodes at the quad cascodes' density, 10 uA
-XB1 vcas vpb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XB2 vcas vcas vc1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* vcp: the amplifiers' pfet cascode gate, from a copy of I_t/8
+* vcas: two stacked diodes at the quad cascodes' density, 5 uA
+XB1 vcas vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XB2 vcas vcas vc1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
+
+* amplifier reference I_r, about 0.58 (I_t + ibias)
+* Every amplifier current is a count of fingers of XR (a third of I_r
+* each): the folds 12, the tail 10 through XDN. Each copy has a cascode at
+* the fold cascodes' density, so it sits at the folds' own V_SD, and the
+* fold carries 1.2 times the tail whatever the corner and code.
+XB10 vpf vbn vss vss sky130_fd_pr__nfet_01v8 W=5.6 L=0.5 nf=1 ad=1.6 as=1.6 pd=12 ps=12
+XB10F vpf ibias vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=1 nf=1 ad=0.49 as=0.49 pd=4 ps=4
+XR vf1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=2 nf=3 ad=1.2 as=1.2 pd=9.2 ps=9.2
+XRC vpf vcp vf1 vdd sky130_fd_pr__pfet_01v8 W=5.14 L=0.5 nf=1 ad=1.5 as=1.5 pd=11 ps=11
+* tail line vtn, one finger of XR into one finger of the tails
+XRT vt1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRTC vtn vcp vt1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.5 as=0.5 pd=4 ps=4
+XDN vtn vtn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* vcp: the pfet cascode gate, from a copy of 0.175 I_a (an eighth)
 * The diode XB4B has the cascodes' density at every code, so the fold nodes
-* sit at vdd less the drop of XB4A (W/L an eighth), whatever the code; a
-* fixed gate let the fold nodes fall onto the input pair at code 0, fast_hot.
-XB3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
-XB3F vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XB4A vp1 vcp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
-* vcn: narrow nfet diode, the amplifiers' nfet cascode gate
-XB7 vcn vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XB8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* sit at vdd less the drop of XB4A, whatever the code; a fixed gate let the
+* fold nodes fall onto the input pair at code 0, fast_hot.
+XB3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=1.87 L=0.5 nf=1 ad=0.54 as=0.54 pd=4.3 ps=4.3
+XB3F vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=0.57 L=1 nf=1 ad=0.17 as=0.17 pd=1.7 ps=1.7
+XB4A vp1 vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=3 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+* vcn: the nfet cascode gate, from two fingers of XR
+* The same stack in nfets: XB8B has the cascodes' density, so the mirror's
+* V_DS is the drop of XB8A and follows the mirror current over the code.
+XB7 vcn vpf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.6 ps=9.2
+XB8A vn1 vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=3.5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XB8B vcn vcn vn1 vss sky130_fd_pr__nfet_01v8 W=1.43 L=0.5 nf=1 ad=0.41 as=0.41 pd=3.4 ps=3.4
 
 .ends lwt_vicore
 
-.subckt lwt_vicore_amp vp vm out vbn vbp vbf vpf vcn vcp vdd vss
-* tail, 2.67 x the itune diode: 34 uA at full code
-* (3.9 x, 50 uA, put the core loop's crossing too high for its second poles
-* at slow_cold and cost 0.4 mA over the eight cells)
-XT ts vbn vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=4 ad=6.8 as=8.5 pd=54 ps=68
-* fixed share, 2 x ibias, so that the loops stay fast at code 0
-XTF ts vbf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.3 as=2.3 pd=17 ps=17
+.subckt lwt_vicore_amp vp vm out vtn vpf vcn vcp vdd vss
+* tail, ten fingers of the tail line's diode XDN
+XT ts vtn vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=7 pd=46 ps=55
 * input pair, nfet: low mismatch slope at the high input common mode
-* 48 um2 each: 0.7 mV for the pair
-XI1 f1 vp ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
-XI2 f2 vm ts vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=3.4 as=5.3 pd=26 ps=38
-* fold sources, 2.0 x the pfet line: the pair's 17 uA and 8.5 uA more
-XS1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=27.3 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
-XS2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=27.3 L=2 nf=2 ad=5.8 as=11.6 pd=43 ps=86
-* fixed share, 3 x ibias: each fold carries more than the whole fixed tail,
-* or the cell has a second operating point at code 0
-XSF1 f1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=2 ad=6.4 as=12.8 pd=48 ps=96
-XSF2 f2 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=2 ad=6.4 as=12.8 pd=48 ps=96
+* 96 um2 each: its flicker noise halved against 48 um2, and its gates are
+* bootstrapped by the tail node, so the extra area adds little load
+XI1 f1 vp ts vss sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=14 as=17 pd=98 ps=123
+XI2 f2 vm ts vss sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=14 as=17 pd=98 ps=123
+* fold sources, 2.4 I_a: 1.2 times the whole tail, so that a side keeps its
+* cascode current when a large input steers the whole tail into it
+* (V_SD 0.4 V for a low gm/I: these and the mirror set half the noise)
+XS1 f1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12 ad=3.5 as=4.1 pd=28 ps=33
+XS2 f2 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12 ad=3.5 as=4.1 pd=28 ps=33
 * pfet cascodes
 XN1 od vcp f1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 XN2 out vcp f2 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 * nfet cascode mirror; X is on its diode side, so the output rises with X
-XP1 p1 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8 ps=8
-XP2 p2 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8 ps=8
+* L=2 for a low gm/I and flicker noise at 1.4 I_a
+XP1 p1 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1 ad=1.2 as=1.2 pd=8 ps=8
+XP2 p2 od vss vss sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1 ad=1.2 as=1.2 pd=8 ps=8
 XQ1 od vcn p1 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XQ2 out vcn p2 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 .ends lwt_vicore_amp

@@ -32,9 +32,9 @@ def amplifier_rows(k, vp, vm, out):
     """The core amplifier k: its nfet row and its pfet row."""
     f1, f2, ts, od, p1, p2 = (f"a{k}_{name}" for name in ("f1", "f2", "ts", "od", "p1", "p2"))
 
-    # input pair, A B B A A B B A about the tail node
+    # input pair, A B B A four times about the tail node
     columns, gates = [f1], []
-    for device in "ABBAABBA":
+    for device in "ABBA" * 4:
         gate, far = (vp, f1) if device == "A" else (vm, f2)
         if columns[-1] == ts:
             columns.append(far)
@@ -44,21 +44,19 @@ def amplifier_rows(k, vp, vm, out):
     pair = Island(12, 1, *dummies(columns, gates))
     nrow = Row("nfet", [
         pair,
-        Island(8, 0.5, ["vss", ts, "vss", ts, "vss"], ["itune"] * 4),
-        Island(8, 2, [ts, "vss"], ["ibias"]),
-        Island(4, 1, [p1, "vss", p2], [od, od]),
+        Island(4, 2, ["vss", ts] * 5 + ["vss"], ["vtn"] * 10),
+        Island(4, 3, [p1, "vss", p2], [od, od]),
         Island(5, 0.5, [od, p1], ["vcn"]),
         Island(5, 0.5, [p2, out], ["vcn"]),
-    ], up=[vp, vm, f1, f2, "itune", "ibias", od, "vcn", out], body="vss")
+    ], up=[vp, vm, f1, f2, "vtn", od, "vcn", out], body="vss")
 
-    # fold sources and cascodes
-    sources = [f1, "vdd", f2, "vdd", f1]
-    prow = Row("pfet", [
-        Island(13.65, 2, sources, ["vbp"] * 4),
-        Island(30, 2, sources, ["vpb"] * 4),
+    # fold sources, three islands of A B B A A B B A (each within reach of a
+    # tap), and cascodes
+    folds = [Island(2, 2, [f1, "vdd", f2, "vdd"] * 2 + [f1], ["vpf"] * 8) for _ in range(3)]
+    prow = Row("pfet", folds + [
         Island(12, 0.5, [od, f1], ["vcp"]),
         Island(12, 0.5, [f2, out], ["vcp"]),
-    ], up=["vbp", "vpb", "vcp", od, out, f1, f2], body="vdd")
+    ], up=["vpf", "vcp", od, out, f1, f2], body="vdd")
     return nrow, prow
 
 
@@ -89,19 +87,27 @@ def rows():
     # nfet bias lines
     nbias = Row("nfet", [
         Island(2, 1, ["ibias", "vss", "vpb"], ["ibias", "ibias"]),
-        Island(6, 0.5, ["vcas", "vc1", "vss"], ["vcas", "vc1"]),
-        Island(12, 0.5, ["vcp", "vss"], ["itune"]),
-        Island(4, 1, ["vss", "vcp"], ["ibias"]),
-        Island(0.5, 1, ["vcn", "vss"], ["vcn"]),
-    ], up=["ibias", "vpb", "vcas", "vc1", "vcp", "itune", "vcn"], body="vss")
+        Island(3, 0.5, ["vcas", "vc1", "vss"], ["vcas", "vc1"]),
+        Island(5.6, 0.5, ["vpf", "vss"], ["itune"]),
+        Island(1.7, 1, ["vss", "vpf"], ["ibias"]),
+        Island(4, 2, ["vtn", "vss"], ["vtn"]),
+        Island(1.87, 0.5, ["vcp", "vss"], ["itune"]),
+        Island(0.57, 1, ["vss", "vcp"], ["ibias"]),
+        Island(0.5, 3.5, ["vss", "vn1"], ["vcn"]),
+        Island(1.43, 0.5, ["vn1", "vcn"], ["vcn"]),
+    ], up=["ibias", "vpb", "vcas", "vc1", "vpf", "itune", "vtn", "vcp", "vcn"], body="vss")
 
     # pfet bias lines
     pbias = Row("pfet", [
-        Island(10, 1, ["vpb", "vdd", "vcas", "vdd", "vcn"], ["vpb"] * 4),
-        Island(1.5, 0.5, ["vdd", "vp1"], ["vcp"]),
-        Island(12, 0.5, ["vp1", "vcp"], ["vcp"]),
+        Island(10, 1, ["vpb", "vdd", "vcas"], ["vpb"] * 2),
+        Island(0.5, 3, ["vdd", "vp1"], ["vcp"]),
+        Island(1.71, 0.5, ["vp1", "vcp"], ["vcp"]),
+        Island(2, 2, ["vf1", "vdd", "vf1", "vdd", "vt1"], ["vpf"] * 4),
+        Island(2, 2, ["vcn", "vdd", "vcn"], ["vpf"] * 2),
+        Island(5.14, 0.5, ["vf1", "vpf"], ["vcp"]),
+        Island(1.71, 0.5, ["vt1", "vtn"], ["vcp"]),
         Island(13.6, 2, ["vdd", "vbp"], ["vbp"]),
-    ], up=["vpb", "vcas", "vcn", "vp1", "vcp", "vbp"], body="vdd")
+    ], up=["vpb", "vcas", "vcn", "vp1", "vcp", "vpf", "vtn", "vbp"], body="vdd")
 
     # quad tail and the I_t lines
     tail_columns = ["vss", "s2"] * 4 + ["vss"]
@@ -137,7 +143,7 @@ def rows():
 
 # met3 tracks, left to right: outputs at one end, the quad's gates at the other;
 # each signal pair has a quiet track between its halves
-TRACKS = ["outp", "cmsp", "vcm", "cmsn", "outn", "d2", "vbp", "vpb", "vcp", "vcn", "vcas",
+TRACKS = ["outp", "cmsp", "vcm", "cmsn", "outn", "d2", "vbp", "vpb", "vcp", "vcn", "vtn", "vpf", "vcas",
           "ibias", "itune", "s1", "s2", "c3", "c4", "c1", "c2",
           "a2_f1", "a2_f2", "a2_od", "a1_f1", "a1_f2", "a1_od",
           "vp1", "g1", "x1", "inp", "tc", "inn", "x2", "g2", "t"]
