@@ -32,9 +32,9 @@ def amplifier_rows(k, vp, vm, out):
     """The core amplifier k: its nfet row and its pfet row."""
     f1, f2, ts, od, p1, p2 = (f"a{k}_{name}" for name in ("f1", "f2", "ts", "od", "p1", "p2"))
 
-    # input pair, A B B A four times about the tail node
+    # input pair, A B B A three times about the tail node
     columns, gates = [f1], []
-    for device in "ABBA" * 4:
+    for device in "ABBA" * 3:
         gate, far = (vp, f1) if device == "A" else (vm, f2)
         if columns[-1] == ts:
             columns.append(far)
@@ -45,7 +45,7 @@ def amplifier_rows(k, vp, vm, out):
     nrow = Row("nfet", [
         pair,
         Island(4, 2, ["vss", ts] * 5 + ["vss"], ["vtn"] * 10),
-        Island(4, 3, [p1, "vss", p2], [od, od]),
+        Island(4, 4, [p1, "vss", p2], [od, od]),
         Island(5, 0.5, [od, p1], ["vcn"]),
         Island(5, 0.5, [p2, out], ["vcn"]),
     ], up=[vp, vm, f1, f2, "vtn", od, "vcn", out], body="vss")
@@ -88,13 +88,13 @@ def rows():
     nbias = Row("nfet", [
         Island(2, 1, ["ibias", "vss", "vpb"], ["ibias", "ibias"]),
         Island(3, 0.5, ["vcas", "vc1", "vss"], ["vcas", "vc1"]),
-        Island(5.6, 0.5, ["vpf", "vss"], ["itune"]),
-        Island(1.7, 1, ["vss", "vpf"], ["ibias"]),
+        Island(5.15, 2, ["vpf", "vss"], ["itune"]),
+        Island(0.5, 3.1, ["vss", "vpf"], ["ibias"]),
         Island(4, 2, ["vtn", "vss"], ["vtn"]),
         Island(1.87, 0.5, ["vcp", "vss"], ["itune"]),
         Island(0.57, 1, ["vss", "vcp"], ["ibias"]),
-        Island(0.5, 3.5, ["vss", "vn1"], ["vcn"]),
-        Island(1.43, 0.5, ["vn1", "vcn"], ["vcn"]),
+        Island(0.5, 11, ["vss", "vn1"], ["vcn"]),
+        Island(0.71, 0.5, ["vn1", "vcn"], ["vcn"]),
     ], up=["ibias", "vpb", "vcas", "vc1", "vpf", "itune", "vtn", "vcp", "vcn"], body="vss")
 
     # pfet bias lines
@@ -102,9 +102,9 @@ def rows():
         Island(10, 1, ["vpb", "vdd", "vcas"], ["vpb"] * 2),
         Island(0.5, 3, ["vdd", "vp1"], ["vcp"]),
         Island(1.71, 0.5, ["vp1", "vcp"], ["vcp"]),
-        Island(2, 2, ["vf1", "vdd", "vf1", "vdd", "vt1"], ["vpf"] * 4),
-        Island(2, 2, ["vcn", "vdd", "vcn"], ["vpf"] * 2),
-        Island(5.14, 0.5, ["vf1", "vpf"], ["vcp"]),
+        Island(2, 2, ["vf1", "vdd", "vt1"], ["vpf"] * 2),
+        Island(2, 2, ["vdd", "vcn"], ["vpf"]),
+        Island(1.71, 0.5, ["vf1", "vpf"], ["vcp"]),
         Island(1.71, 0.5, ["vt1", "vtn"], ["vcp"]),
         Island(13.6, 2, ["vdd", "vbp"], ["vbp"]),
     ], up=["vpb", "vcas", "vcn", "vp1", "vcp", "vpf", "vtn", "vbp"], body="vdd")
@@ -186,7 +186,7 @@ def draw(path):
     top = y
 
     # common-mode branch resistor, left of the capacitor row
-    pads = res_high_po(d, -4500, cap_y0 + 2000, 2, 6)
+    pads = res_high_po(d, -4500, cap_y0 + 2000, 2, 12)
     for pad, net in zip(pads, ("t", "tc")):
         x = (pad[0] + pad[2]) / 2
         centres = mcons(d, x, pad[1] + 100, pad[3] - 100)
