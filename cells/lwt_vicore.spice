@@ -49,7 +49,7 @@ XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.
 * 1.2 times the whole tail at every code and corner. The small ibias share
 * keeps the code-0 loops alive; the I_t share does not fall at slow_cold,
 * where the noise row is tightest.
-XB10 vpf vbn vss vss sky130_fd_pr__nfet_01v8 W=5.15 L=2 nf=1 ad=1.5 as=1.5 pd=11 ps=11
+XB10 vpf vbn vss vss sky130_fd_pr__nfet_01v8 W=5.25 L=2 nf=1 ad=1.5 as=1.5 pd=11 ps=11
 XB10F vpf ibias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=3.1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XR vf1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRC vpf vcp vf1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.5 as=0.5 pd=4 ps=4

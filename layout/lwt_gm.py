@@ -88,7 +88,7 @@ def rows():
     nbias = Row("nfet", [
         Island(2, 1, ["ibias", "vss", "vpb"], ["ibias", "ibias"]),
         Island(3, 0.5, ["vcas", "vc1", "vss"], ["vcas", "vc1"]),
-        Island(5.15, 2, ["vpf", "vss"], ["itune"]),
+        Island(5.25, 2, ["vpf", "vss"], ["itune"]),
         Island(0.5, 3.1, ["vss", "vpf"], ["ibias"]),
         Island(4, 2, ["vtn", "vss"], ["vtn"]),
         Island(1.87, 0.5, ["vcp", "vss"], ["itune"]),
