@@ -18,11 +18,12 @@ XM14 x2 vss t t sky130_fd_pr__pfet_01v8_lvt W=14 L=1.5 nf=2 ad=2.9 as=5.8 pd=23 
 * proportional to temperature. 35 x the pfet line, 210 uA at tt
 XMT t vpb vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=8 ad=51 as=58 pd=400 ps=470
 * common-mode branch: t follows the X nodes in common mode only, and this
-* R-C (2.0 kOhm, 27 pF) gives them the conductance that the core's
-* common-mode loop needs above 3 MHz; in differential mode t stands still.
-* 2.0 kOhm (from 1.0) holds that loop at 47 deg at code 0 (slow_hot) with
-* the amplifiers' small code-0 current, and leaves 53 deg at full code.
-XRC t tc vss sky130_fd_pr__res_high_po W=2 L=12
+* R-C (1.25 kOhm, 27 pF) gives them the conductance that the core's
+* common-mode loop needs above 5 MHz; in differential mode t stands still.
+* 1.25 kOhm holds that loop at 47.7 deg at code 0 (slow_hot) with the
+* amplifiers' smaller code-0 current (1.0 kOhm: 44.4 deg) and at 48.1 deg
+* at full code (slow_cold; 2.0 kOhm: 36.3 deg).
+XRC t tc vss sky130_fd_pr__res_high_po W=2 L=7.5
 XCC vss tc vss vss sky130_fd_pr__nfet_01v8 W=170 L=20 nf=4 ad=31 as=31 pd=179 ps=179
 
 * amplifiers, biased from the unit I_u below
@@ -42,15 +43,15 @@ XB1 vcas vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6
 XB2 vcas vcas vc1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
-* amplifier unit I_u = 0.26 I_t + 0.10 ibias (tt), one 2/2 finger XR
+* amplifier unit I_u = 0.21 I_t + 0.19 ibias (tt), one 2/2 finger XR
 * Every amplifier current is a count of XR's fingers: 12 for each fold, 10
 * for the tail through XDN. Each copy has its own cascode at the fold
 * cascodes' density, so it sits at the folds' V_SD, and each fold carries
-* 1.2 times the whole tail at every code and corner. The small ibias share
-* keeps the code-0 loops alive; the I_t share does not fall at slow_cold,
-* where the noise row is tightest.
-XB10 vpf vbn vss vss sky130_fd_pr__nfet_01v8 W=5.25 L=2 nf=1 ad=1.5 as=1.5 pd=11 ps=11
-XB10F vpf ibias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=3.1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* 1.2 times the whole tail at every code and corner. The ibias share holds
+* the common-mode core loop at code 0; the I_t share does not fall at
+* slow_cold, where the noise row is tightest.
+XB10 vpf vbn vss vss sky130_fd_pr__nfet_01v8 W=4.3 L=2 nf=1 ad=1.25 as=1.25 pd=9.2 ps=9.2
+XB10F vpf ibias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.4 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XR vf1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRC vpf vcp vf1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.5 as=0.5 pd=4 ps=4
 * tail line vtn: one finger of XR into one finger of the tails
@@ -71,7 +72,7 @@ XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.5 as=0.5 pd=
 * vcn: the nfet cascode gate, from one finger of XR
 * The same stack in nfets: XB8B has the mirror cascodes' density (I_u
 * against 7 I_u), so the mirror's V_DS is the drop of XB8A (W/L a thirtieth)
-* and follows the mirror current over the code: V_DS(sat) + 66 mV or more
+* and follows the mirror current over the code: V_DS(sat) + 90 mV or more
 * at both end codes and every corner. A fixed diode left 2 mV at full code.
 XB7 vcn vpf vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XB8A vn1 vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=11 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6

@@ -88,8 +88,8 @@ def rows():
     nbias = Row("nfet", [
         Island(2, 1, ["ibias", "vss", "vpb"], ["ibias", "ibias"]),
         Island(3, 0.5, ["vcas", "vc1", "vss"], ["vcas", "vc1"]),
-        Island(5.25, 2, ["vpf", "vss"], ["itune"]),
-        Island(0.5, 3.1, ["vss", "vpf"], ["ibias"]),
+        Island(4.3, 2, ["vpf", "vss"], ["itune"]),
+        Island(0.5, 1.4, ["vss", "vpf"], ["ibias"]),
         Island(4, 2, ["vtn", "vss"], ["vtn"]),
         Island(1.87, 0.5, ["vcp", "vss"], ["itune"]),
         Island(0.57, 1, ["vss", "vcp"], ["ibias"]),
@@ -186,7 +186,7 @@ def draw(path):
     top = y
 
     # common-mode branch resistor, left of the capacitor row
-    pads = res_high_po(d, -4500, cap_y0 + 2000, 2, 12)
+    pads = res_high_po(d, -4500, cap_y0 + 2000, 2, 7.5)
     for pad, net in zip(pads, ("t", "tc")):
         x = (pad[0] + pad[2]) / 2
         centres = mcons(d, x, pad[1] + 100, pad[3] - 100)
