@@ -31,11 +31,12 @@ XDT itune itune vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd
 XNL vbp itune vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.6 L=2 nf=1 ad=3.9 as=3.9 pd=28 ps=28
 
-* gate capacitors, 3.2 pF MIM each (ngspice ac, tt)
+* gate capacitors, 3.9 pF MIM each (ngspice ac, tt)
 * They set the core loop's crossover, and as MIM they follow the node
-* capacitors over the corners, as the lag at the cutoff must. 2.3 pF left
-* 39 deg at slow_cold, full code, once the triode pair went to W/L 9.3.
-XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* capacitors over the corners. With the ladder at 1 : 2 : 1, 40 um let the
+* loop's pair show at slow_hot (16.7 MHz, a shelf at twice the cutoff) and
+* 46 um gave 5.5 dB of peaking at tt (doc/notes/butterworth-ladder.md).
+XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44
+XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44
 
 .ends lwt_mult
