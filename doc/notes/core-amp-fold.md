@@ -121,7 +121,7 @@ blocks), with the released cell's figures in parentheses:
 | extracted Gm phase less the schematic's, deg | -0.25 (0.16) | 0.43 (1.38) | 0.22 (1.54) | -0.27 (-0.02) |
 
 The core amplifiers are slower than before (the core's own lag at 20 MHz
-is 24-27 deg against 17-19), so the cell lags more at the full-code
+is 20-27 deg against 17-19), so the cell lags more at the full-code
 cutoff. That moves the ladder as the review's finding B1 describes: the
 slow_hot cutoff and its attenuation at twice the cutoff now meet their
 rows, while the peaking at tt and fast_hot roughly doubles and the mask at
