@@ -401,8 +401,8 @@ def test_fold_devices_released():
     found = cb.fold_devices(cand["fold"], devices)
     assert list(found) == ["x1.xcore.xa1", "x1.xcore.xa2"]
     for amp in found.values():
-        assert [[d[2] for d in side] for side in amp["sides"]] == [["sky130_fd_pr__pfet_01v8"] * 2] * 2
-        assert [d[2] for d in amp["tail"]] == ["sky130_fd_pr__nfet_01v8"] * 2
+        assert [[d[2] for d in side] for side in amp["sides"]] == [["sky130_fd_pr__pfet_01v8"]] * 2
+        assert [d[2] for d in amp["tail"]] == ["sky130_fd_pr__nfet_01v8"]
 
 
 def test_held_deck_reads_fold_at_end_codes():

@@ -4,8 +4,12 @@ Run: python3 doc/plots/make_plots.py   (make plots)
 
 Writes doc/plots/ac_tt.png: the differential response of lwt_lpf3 at
 codes 0, 16, 64 and 127, from `signoff sim signoff/filter.toml ac --corner
-tt --at code=...` (benches/ac.sp, schematic, typical corner). The figure's
-caption names that run. matplotlib is needed here only (not by the tests).
+tt --at code=...` (benches/ac.sp, extracted lwt_gm, typical corner); and
+doc/plots/ac_corners.png: the response at both end codes and the four
+locked corners, read from the ac folders of the last `signoff run
+signoff/filter.toml` (build/signoff/filter/spec/ac), which must exist.
+Each figure's caption names its run. matplotlib is needed here only (not
+by the tests).
 """
 
 import subprocess
@@ -19,6 +23,8 @@ sys.path.insert(0, str(ROOT))
 from measure.wrdata import read_signals  # noqa: E402
 
 CODES = (0, 16, 64, 127)
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+RUN = ROOT / "build/signoff/filter/spec/ac"
 
 
 def main():
@@ -46,10 +52,35 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain (dB), outp-outn over the source")
-    ax.set_title("lwt_lpf3, schematic, tt (signoff sim ... ac --corner tt)", fontsize=9)
+    ax.set_title("lwt_lpf3, extracted lwt_gm, tt (signoff sim ... ac --corner tt)", fontsize=9)
     ax.legend(fontsize=8)
     fig.tight_layout()
     out = ROOT / "doc/plots/ac_tt.png"
+    fig.savefig(out)
+    print(f"wrote {out}")
+    corners(plt)
+
+
+def corners(plt):
+    """Both end codes at the four locked corners, from the last signoff run."""
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, sharey=True)
+    for ax, code in zip(axes, (0, 127)):
+        for corner in CORNERS:
+            path = RUN / f"{corner}_code_{code}" / "ac.txt"
+            if not path.is_file():
+                raise SystemExit(f"make_plots: no {path}; run signoff run signoff/filter.toml first")
+            f, (h,) = read_signals(path, signals=1, pair=True, complex=True)
+            ax.semilogx(f, 20 * np.log10(np.abs(h)), label=corner)
+        ax.set_xlim(1e4 if code == 0 else 1e6, 1e7 if code == 0 else 3e8)
+        ax.set_ylim(-40, 6)
+        ax.grid(True, which="both", alpha=0.3)
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_title(f"code {code}", fontsize=9)
+    axes[0].set_ylabel("gain (dB), outp-outn over the source")
+    axes[1].legend(fontsize=8)
+    fig.suptitle("lwt_lpf3, extracted lwt_gm, four locked corners (signoff run signoff/filter.toml)", fontsize=9)
+    fig.tight_layout()
+    out = ROOT / "doc/plots/ac_corners.png"
     fig.savefig(out)
     print(f"wrote {out}")
 
