@@ -46,7 +46,7 @@ pending:
 	@cat signoff/pending
 
 sizing:
-	$(PYTHON) sizing/ladder_corners.py --cells cells --fc-min 20e6 --fc-max 40e6 --peak-max 2 --shape-max 2 --start 1.5 3 3.5
+	$(MAKE) pin-caps
 	$(PYTHON) sizing/dac_bias.py
 
 plots:
@@ -78,7 +78,7 @@ layout:
 .PHONY: pin-caps
 pin-caps: layout
 	signoff run signoff/gm_cell.toml --only pex
-	$(PYTHON) sizing/pin_caps.py build/signoff/gm_cell/netlists/lwt_gm.spice
+	$(PYTHON) sizing/ladder_prototype.py build/signoff/gm_cell/netlists/lwt_gm.spice
 
 # the drawn cell for the datasheet
 .PHONY: layout-plot

@@ -11,8 +11,9 @@ figure moves. Where the redesign of lwt_gm answers a finding, the fix
 column gives the plan's revision ("Revision after the first cut"), and the
 status gives the figure of this release, whose filter is built from the
 complementary cell (doc/notes/c-in-filter.md); N1-N4 are findings of the
-release that built it, and L1-L3 and N5-N8 of the release that drew it
-(doc/notes/lwt_gm-layout.md). Since the drawn release, every filter row
+release that built it, L1-L3 and N5-N8 of the release that drew it
+(doc/notes/lwt_gm-layout.md), and B1-B5 and R15-R19 of the review of the
+drawn cell, answered in this release. Since the drawn release, every filter row
 is judged on the extracted cell; the statuses of the older rows quote the
 schematic. The runs are named as follows:
 
@@ -378,7 +379,7 @@ Every figure is from the schematic.
        be sized together for the phase spread over temperature as well as
        the MIM corner.
      - crossings run (doc/notes/crossings.md)
-     - open
+     - open; the crossings were not rerun on this release's ladder
    * - L1 drawn fingers narrower than the schematic's
      - The first drawing split the quad, the triode pair, the tails and
        others into more, narrower fingers than the schematic's nf. The
@@ -461,8 +462,118 @@ Every figure is from the schematic.
        The offset bench reaches the equilibrium by a second try and counts
        it; no bench drives mismatch samples with a large input or a supply
        ramp at full code.
-     - sim offset (extracted, tt), doc/notes/offset-op.md
-     - open
+     - sim offset (extracted, tt), doc/notes/offset-op.md; rows
+       startup_mc, overload and overload_mc
+     - From rest: closed by B3's fold (startup_mc, 30 of 30 samples
+       settle, signoff run of this release). After a blocker: open at tt
+       (R18).
+   * - B1 the ladder is not Butterworth
+     - Node totals 7.7 / 3.4 / 7.6 pF a side against the prototype's 1 : 2
+       : 1 gave a Q 2.1 pair and a real pole at 0.43 of it (25.5 dB at 2 fc
+       at code 0, a shelf at slow_hot, 3.9 dB of peaking at tt).
+     - high
+     - Node totals at Cu, 2 Cu, Cu with the drawn cell's pins, wire and the
+       PGA counted; node 3 has no MIM (sizing/ladder_prototype.py,
+       doc/notes/butterworth-ladder.md).
+     - make pin-caps (Q 0.987-1.027 from the capacitors and ideal cells at
+       every corner and code); signoff run, ac; project row peaking.
+     - Fixed in the ladder: at code 0 17.7-18.4 dB at 2 fc and at most 0.07
+       dB of peaking at every corner (signoff run of this release). It cost
+       IM3 at slow_cold (-33.0 dBc against -35, listed, five attempts).
+   * - B2 the cell's phase spreads over the corners
+     - The released cell lagged 8.3 / 2.4 / -0.6 / 9.9 deg at the tt /
+       slow_cold / slow_hot / fast_hot cutoffs.
+     - high
+     - Gate MIM 40 to 44 um re-centres the doublet so that slow_hot no
+       longer shows the core loop's pair; quad widening and a fixed I1 were
+       tried and not taken (doc/notes/butterworth-ladder.md).
+     - gm_ac (extracted phase at 20 MHz); make cell-budget (lag at each
+       corner's cutoff).
+     - Open: extracted Gm lags 9.0 / 5.6 / 4.6 / 9.0 deg at 20 MHz (signoff
+       run of this release); the cell budget's lag at each corner's own
+       cutoff spreads 6.2-17.0 deg against +-3. Peaking 4.15 dB at tt, 3.26
+       dB at fast_hot.
+   * - B3 the amplifier's tail exceeds its fold
+     - The whole tail 52.6 uA against a fold of 38.8 uA at code 127, tt
+       (19.4 against 14.3 at code 0); a large input collapsed a fold node.
+     - high
+     - Amplifier currents as finger counts of one unit: fold 12, tail 10,
+       so each fold carries 1.2 times the whole tail at every code and
+       corner (doc/notes/core-amp-fold.md).
+     - make cell-budget (fold over tail 1.18-1.21 at both end codes, four
+       corners); rows startup_mc and overload.
+     - Fixed in the cell: startup_mc met (30 of 30 samples settle in
+       1.68-1.84 us). The overload row still misses at tt (753 mV) with the
+       44 um gate MIM: see R18.
+   * - B4 vcn is fixed while the code moves the mirror current
+     - XP1's V_DS 0.187 V against V_DS(sat) 0.150 V at code 127, tt; Newton
+       does not converge on one cell.
+     - medium
+     - vcn from a stack fed by one unit finger, at the mirror cascodes'
+       density, so it follows the code (doc/notes/core-amp-fold.md).
+     - One-cell operating point at both end codes and four corners (XP1
+       margin 90-272 mV); Newton-alone scratch runs.
+     - Fixed for the mirror. Newton alone still does not converge on one
+       cell or on the filter: see R19.
+   * - B5 Gm follows the supply
+     - 1.62 to 1.98 V moved fc 314 to 362 kHz and 30.7 to 35.7 MHz (ss, -20
+       C, passives high).
+     - medium
+     - None built. A cell with I1 from an ideal current spread its phase
+       from +10 to -13 deg over the corners, so the replica that holds V_DS
+       is kept; an overdrive that does not follow vdd needs a new cell pin
+       and was not tried.
+     - crossings run (not rerun on this release).
+     - Open.
+   * - R15 node totals at 1 : 2 : 1, Q 1.0 +- 0.05, peaking
+     - As B1.
+     - high
+     - As B1.
+     - make pin-caps; project row peaking (at most 1 dB, both end codes,
+       every corner).
+     - Q met from the capacitors (0.987-1.027). Peaking met at code 0 and
+       at slow_hot; missed at tt (4.15), fast_hot (3.26), slow_cold (1.35).
+       Crossings not rerun.
+   * - R16 Gm at slow_hot against node 3's minimum
+     - Node 3 cannot be smaller than the PGA and four pins (3.88 pF a side
+       at tt).
+     - high
+     - Node 3 without a MIM; the cell keeps 584 uS at slow_hot
+       (ladder_prototype, 20 MHz).
+     - signoff run, fc_full.
+     - Met: fc at code 127 is 26.9 MHz at slow_hot, 32.2 dB at 2 fc
+       (signoff run of this release).
+   * - R17 the cell's phase at each corner's cutoff within +-3 deg
+     - As B2.
+     - high
+     - As B2.
+     - gm_ac, make cell-budget.
+     - Open (as B2).
+   * - R18 no second state
+     - The filter latched or oscillated after a blocker burst, and 5 of 30
+       mismatch samples at code 127 oscillated from rest.
+     - high
+     - B3's fold. Rows startup_mc (30 samples) and overload / overload_mc
+       (three bursts up to 0.45 V a side at 5 and 60 MHz, residue 2-3 us
+       after each at most 1 mV: the PGA and ADC must see the channel again
+       within a few microseconds, and 1 mV is a fifth of the offset they
+       already take).
+     - signoff run, startup_mc, overload, overload_mc.
+     - startup_mc met. overload met at slow_cold, slow_hot, fast_hot; at tt
+       the filter latches after the 0.45 V, 5 MHz burst (753 mV), and 8 of
+       10 samples miss. With the 40 um gate MIM the same bench read 36 nV
+       at tt. Open.
+   * - R19 operating points by Newton, CI within 30 minutes
+     - Every filter bench's operating point fell back to gmin stepping or
+       ngspice's transient; CI spent 7142 of 9568 bench seconds in offset.
+     - medium
+     - None found: Newton alone fails on lwt_bias with lwt_dac7 alone, on
+       one cell and on the filter, with or without the B4 change; node sets
+       and more gmin steps do not help (doc/notes/core-amp-fold.md).
+     - signoff run notes; scratch runs with gminsteps=0 srcsteps=0.
+     - Open. Only the offset bench still needs ngspice's transient
+       fallback; the whole run took 32 minutes and 12,900 bench seconds
+       (offset 4,246, overload 3,371).
 
 Noticed while building
 ----------------------

@@ -10,31 +10,33 @@ proportional to I_tune (the technique of "A Wide Tuning Range Gm-C Filter
 for Multi-Mode CMOS Direct-Conversion Wireless Receivers", Lo, Hung and
 Ismail, IEEE Journal of Solid-State Circuits, 2009, Sections II-III).
 
-This release replaces the first cut's transconductor with the
-complementary cell:
+The transconductor is the complementary cell:
 - an nfet quad;
 - an lvt pfet triode pair whose tail current comes from a triode replica in
   lwt_bias;
-- nfet core amplifiers biased from I_t;
+- nfet folded-cascode core amplifiers whose currents are finger counts of
+  one unit, each fold 1.2 times the whole tail (doc/notes/core-amp-fold.md);
 - cross-coupled feed-forward capacitors.
 
-The ladder has no lead resistors, and the ladder common mode sits 0.45 V
-below vdd. The transconductor lwt_gm is drawn (`layout/lwt_gm.py`, DRC and
-LVS clean), and every filter bench simulates its extraction in all eight
-places; the other blocks are schematic. The filter is judged at the four
-locked corners (tt, slow_cold, slow_hot and fast_hot).
+The ladder's node totals stand at the prototype's 1 : 2 : 1 with the drawn
+cell's pins counted (node 3 has no MIM; doc/notes/butterworth-ladder.md),
+it has no lead resistors, and its common mode sits 0.45 V below vdd. The
+transconductor lwt_gm is drawn (`layout/lwt_gm.py`, DRC and LVS clean),
+and every filter bench simulates its extraction in all eight places; the
+other blocks are schematic. The filter is judged at the four locked
+corners (tt, slow_cold, slow_hot and fast_hot).
 
-Of the locked rows that have a bench, the filter with the drawn cell misses
-the cutoff at full code (17.4 MHz), the gain at twice it (7.7 dB) and the
-function mask at slow_hot, noise at slow_hot and fast_hot, and offset
-at code 0 (6.46 mV sigma on the extracted filter). In 5 of 30 mismatch
-samples at full code the filter also holds a large-signal oscillation
-besides its equilibrium (doc/design_review.rst, N8).
+Of the locked rows that have a bench, the filter with the drawn cell meets
+the cutoffs, the gain at twice the cutoff and the function mask at every
+corner, and misses noise (slow_cold, slow_hot, fast_hot), offset at code 0
+(5.51 mV sigma) and, since the ladder moved to 1 : 2 : 1, IM3 at slow_cold
+(-33.0 dBc). Of the project rows, the response peaks 4.15 dB at tt and
+3.26 dB at fast_hot at full code, and at tt the filter latches after a
+0.45 V blocker burst (the overload row).
 
 The Verilog-A model is not built yet. What is not met or not built is
-listed in `signoff/pending`. The first cut is
-kept, as a record, in `sizing/candidates/first_cut`. The move is described
-in `doc/notes/c-in-filter.md`.
+listed in `signoff/pending`. The first cut and the other candidate cells
+are in git history (commit e6b194d).
 
 ## Block diagram
 
@@ -64,7 +66,7 @@ in `doc/notes/c-in-filter.md`.
 Files: `cells/` (one block a file: lwt_lpf3, lwt_gm, lwt_vicore, lwt_mult,
 lwt_cmfb, lwt_bias, lwt_dac7), `layout/` (the script that draws lwt_gm, its
 device functions, and the plot of the drawing), `sizing/` (Python sizing from block runs, and
-the candidate cells in `sizing/candidates/`), `benches/` (plain ngspice
+the released cell's budget file in `sizing/candidates/released`), `benches/` (plain ngspice
 decks, one a row family), `measure/` (Python measurement code: -3 dB,
 coherent IM3, mask, offset, settling), `tests/` (pytest; `tests/cases/`
 inputs written here, `tests/faults/` planted bugs), `signoff/` (filter.toml,
@@ -72,30 +74,17 @@ gm_cell.toml for the drawn cell, the copies of the locked limits, the
 pending list), `doc/` (datasheet, the
 review table `doc/design_review.rst`, notes on design failures, plots).
 
-## Results at the four locked corners (extracted, with the schematic beside)
+## Results at the four locked corners (extracted)
 
-Each cell of the table gives the figure of the filter built with the
-extracted lwt_gm, and in parentheses that of the schematic. The corners
-are:
+Each figure is from the filter built with the extracted lwt_gm in all
+eight places (lwt_bias, lwt_dac7 and the ladder's capacitors schematic),
+from `signoff run signoff/filter.toml` of this release; in parentheses is
+the previous release's extracted figure. core_loop runs on the cell's
+schematic blocks, since it opens nets inside the cell. The corners are:
 - tt (1.8 V, 27 C);
 - slow_cold (ss, 1.62 V, -20 C, resistors and MIM high);
 - slow_hot (ss, 1.62 V, 85 C, resistors and MIM high);
 - fast_hot (ff, 1.98 V, 85 C, resistors and MIM low).
-
-The runs:
-- extracted, ac and im3: `signoff run signoff/filter.toml` of this
-  release, stopped after those benches (the noise bench then failed to run
-  under the KLU solver, now mended);
-- extracted, function, startup, noise at tt and gm_ac: `signoff sim
-  signoff/filter.toml BENCH --corner C` of this release;
-- extracted, offset, noise at the other corners, core_loop and cm_loop:
-  the spec part of `signoff run signoff/filter.toml --only faults` of this
-  release, stopped during its function and startup benches; offset:
-  `signoff sim signoff/filter.toml offset --corner tt` with the bench of
-  this release (three runs at code 127 stopped); dac: "CI", not rerun on
-  this release;
-- schematic: `signoff run signoff/filter.toml` with the schematic cell,
-  before the layout key was set (wire loads removed).
 
 A figure in bold misses its limit, and "-" marks a corner at which the row
 is not judged. The rows that are not met are listed with their reasons in
@@ -103,40 +92,42 @@ is not judged. The rows that are not met are listed with their reasons in
 
 | row | tt | slow_cold | slow_hot | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| fc at code 0, kHz | 316 (352) | 283 (314) | 210 (233) | 318 (358) | <= 650 | met |
-| fc at code 127, MHz | 36.7 (36.2) | 42.8 (30.6) | **17.4** (20.8) | 34.6 (36.1) | >= 20 | missed |
-| gain at 2 fc below dc, code 0, dB | 25.5 (25.4) | 25.2 (25.2) | 24.9 (24.9) | 25.4 (25.4) | >= 15 | met |
-| gain at 2 fc below dc, code 127, dB | 37.6 (28.7) | 50.6 (21.3) | **7.7** (17.2) | 30.9 (28.7) | >= 15 | missed |
-| peak above dc gain, code 127, dB | 3.9 (4.0) | 2.0 (0) | 0 (0) | 3.8 (4.2) | none | - |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -42.1 (-47.1) | -35.6 (-39.6) | -39.2 (-41.5) | -50.4 (-50.3) | <= -35 | met |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | 59.7 (59.6) | **78.0** (**77.8**) | **67.0** (**67.1**) | <= 60 | missed |
-| offset sigma, 30 samples, code 0 / 127, mV | **6.46** / 4.60 (27 of 30 samples) (4.05 / 2.91) | - | - | - | <= 5 | missed |
-| supply current, code 127, mA | 5.84 (5.84) | - | - | - | <= 6 | met |
-| function mask margin, typical corner, dB | 0.34 (0.39) | - | - | - | >= 0 | met |
-| function mask margin, every corner, dB | 0.34 (0.39) | 0.07 (0.15) | **-0.42** (**-0.28**) | 0.53 (0.55) | >= 0 | missed |
-| start-up settling, code 0 / 127, us | 11.2 / 2.3 (11.0 / 2.2) | 16.0 / 3.1 (15.2 / 3.0) | 9.9 / 2.9 (9.7 / 2.8) | 7.0 / 2.0 (7.3 / 1.9) | <= 20 | met |
-| common-mode loop margin, worst node and code, deg | 52.9 (50.9) | 53.7 (50.8) | 53.7 (51.7) | 55.9 (52.2) | >= 45 | met |
-| core loop margin, both loops, worst code, deg (schematic blocks) | 55.4 (55.7) | 46.4 (46.7) | 48.3 (48.6) | 58.2 (58.4) | >= 45 | met |
-| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 57.8 (57.8) | 51.1 (51.1) | 53.5 (53.5) | 59.6 (59.7) | >= 45 | met |
-| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | 0.16 | 1.38 | 1.54 | -0.02 | -5 to 5 | met |
-| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.94 | 1.48 | 1.32 | 0.70 | <= 2 | met |
-| DAC step from code 63 to 64 less one LSB (project row), LSB | CI (-1.7e-4) | CI (-5.1e-5) | CI (-9.8e-6) | CI (1.8e-4) | -0.5 to 0.5 | schematic met |
+| fc at code 0, kHz | 286 (316) | 256 (283) | 189 (210) | 285 (318) | <= 650 | met |
+| fc at code 127, MHz | 36.8 (36.7) | 36.1 (42.8) | 26.9 (**17.4**) | 37.3 (34.6) | >= 20 | met |
+| gain at 2 fc below dc, code 0, dB | 18.3 (25.5) | 18.0 (25.2) | 17.7 (24.9) | 18.4 (25.4) | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 39.9 (37.6) | 40.5 (50.6) | 32.2 (**7.7**) | 40.5 (30.9) | >= 15 | met |
+| peaking, code 0 / 127, dB (project row) | 0.07 / **4.15** | 0.04 / **1.35** | 0.02 / 0 | 0.07 / **3.26** | <= 1 | missed |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -38.0 (-42.1) | **-33.0** (-35.6) | -35.7 (-39.2) | -46.3 (-50.4) | <= -35 | missed (regression) |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.5 (59.8) | **60.6** (59.7) | **78.9** (**78.0**) | **65.7** (**67.0**) | <= 60 | missed |
+| offset sigma, 30 samples, code 0 / 127, mV | **5.51** / 3.88 (**6.46** / 4.60) | - | - | - | <= 5 | missed |
+| supply current, code 127, mA | 5.91 (5.84) | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.51 (0.34) | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.51 (0.34) | 0.83 (0.07) | 0.73 (**-0.42**) | 0.52 (0.53) | >= 0 | met |
+| start-up settling, code 0 / 127, us | 5.1 / 1.8 (11.2 / 2.3) | 9.1 / 2.4 (16.0 / 3.1) | 3.7 / 2.3 (9.9 / 2.9) | 2.6 / 1.6 (7.0 / 2.0) | <= 20 | met |
+| start-up at code 127, 30 mismatch samples, tt, us (project row) | 1.68-1.84 | - | - | - | <= 20 | met |
+| overload residue 2-3 us after a burst, code 127, mV (project row) | **753** | 0.0002 | 0.0002 | 0.00003 | <= 1 | missed |
+| overload residue, 10 mismatch samples, tt, mV (project row) | **8 of 10 over**, worst 834 | - | - | - | <= 1 | missed |
+| common-mode loop margin, worst node and code, deg | 51.4 (52.9) | 53.7 (53.7) | 52.3 (53.7) | 50.9 (55.9) | >= 45 | met |
+| core loop margin, both loops, worst code, deg (schematic blocks) | 52.5 (55.4) | 50.6 (46.4) | 45.8 (48.3) | 54.2 (58.2) | >= 45 | met |
+| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 52.5 (57.8) | 50.6 (51.1) | 45.8 (53.5) | 55.1 (59.6) | >= 45 | met |
+| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | -0.73 | -0.31 | -0.84 | -0.62 | -5 to 5 | met |
+| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.33 | 0.73 | 0.72 | 0.35 | <= 2 | met |
+| DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
 | model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
 
-The stretch rows are printed and do not fail a run.
+The stretch rows are printed and do not fail a run: fc at code 127 is at
+least 25 MHz at every corner (26.9 MHz at slow_hot), and IM3 misses -45 dBc
+except at fast_hot.
 
-Other figures from the same runs:
-- The dc gain is -0.81 dB (code 0) and -0.45 dB (code 127) at tt
-  (extracted).
-- The cell's Gm, outputs held, lags 3.9 deg at 20 MHz at tt and leads
-  2.6 deg at slow_hot (gm_ac, extracted, code 127); the core alone, without
-  the feed-forward capacitors, lags 17-19 deg (core_loop, schematic).
-- The supply current at code 127 is 4.50, 5.12 and 7.29 mA at slow_cold,
-  slow_hot and fast_hot (startup bench). The row is judged at tt.
+![response at both end codes, four corners](doc/plots/ac_corners.png)
 
-At code 64, tt, fc was 18.8 MHz with 28.0 dB at twice the cutoff
-(`make code-sweep`, schematic, the release before this one). The datasheet, `doc/datasheet.md`, gives the figures
-by corner and the ports.
+Other figures from the same run:
+- The dc gain is -0.80 dB (code 0) and -0.45 dB (code 127) at tt.
+- The extracted cell's Gm, outputs held, lags 9.0, 5.6, 4.6 and 9.0 deg
+  at 20 MHz at tt, slow_cold, slow_hot and fast_hot (gm_ac, code 127).
+- The offset bench still takes its operating point from a 50 us
+  transient, and signoff notes ngspice's transient fallback for it; every
+  other bench found its operating point by gmin stepping.
 
 ## Benches
 
@@ -221,12 +212,14 @@ figure failed, and then exits non-zero. `python3 benches/crossings.py
 `make layout` draws lwt_gm into build/layout/lwt_gm.gds (never
 committed). `make sim` and `make signoff` run it first, because every
 filter bench simulates the extracted cell. `make layout-plot` remakes
-doc/plots/lwt_gm_layout.png from it. `make pin-caps` reads the drawn
-cell's pin capacitance from its extraction and gives the ladder's node
-MIMs less the pins of the cells on each node (sizing/pin_caps.py).
-`make sizing` reruns the node-capacitor sizing on the released cell
-(sizing/ladder_corners.py) and the DAC and mirror sizing
-(sizing/dac_bias.py). `make plots` remakes the datasheet's curves.
+doc/plots/lwt_gm_layout.png from it. `make pin-caps` extracts the drawn
+cell, measures its input and output pins at the four corners and chooses
+the ladder's node MIMs for totals of Cu, 2 Cu and Cu; it prints the pole
+pair's Q and the real pole from those capacitors with ideal cells
+(sizing/ladder_prototype.py; `--ac FOLDER` adds a fit of a signoff ac
+run's response). `make sizing` runs it and the DAC and mirror sizing
+(sizing/dac_bias.py). `make plots` remakes the datasheet's curves, the
+corner plot from the last `signoff run signoff/filter.toml`.
 
 `make cell-budget` runs one released cell (`sizing/candidates/released`,
 which points at `cells/`) at the four locked corners with ideal bias

@@ -20,8 +20,10 @@ The transconductor in this release is the complementary cell:
   amplifiers;
 - cross-coupled feed-forward capacitors.
 
-The ladder common mode (vcm) sits 0.45 V below vdd. The first cut, with
-its pfet quad and vcm at 0.25 V, is kept in sizing/candidates/first_cut.
+The ladder common mode (vcm) sits 0.45 V below vdd, and the ladder's node
+totals stand at the prototype's 1 : 2 : 1 with the cells' pins counted.
+The first cut, with its pfet quad and vcm at 0.25 V, is in git history
+(commit e6b194d).
 
 ## Ports
 
@@ -107,28 +109,15 @@ ring.
 
 ## Characterisation at the four locked corners
 
-Each cell of the table gives the figure of the filter built with the
-extracted lwt_gm, and in parentheses that of the schematic. The corners
-are:
+Each figure is from the filter built with the extracted lwt_gm in all
+eight places (lwt_bias, lwt_dac7 and the ladder's capacitors schematic),
+from `signoff run signoff/filter.toml` of this release; in parentheses is
+the previous release's extracted figure. core_loop runs on the cell's
+schematic blocks, since it opens nets inside the cell. The corners are:
 - tt (1.8 V, 27 C);
 - slow_cold (ss, 1.62 V, -20 C, resistors and MIM high);
 - slow_hot (ss, 1.62 V, 85 C, resistors and MIM high);
 - fast_hot (ff, 1.98 V, 85 C, resistors and MIM low).
-
-The runs:
-- extracted, ac and im3: `signoff run signoff/filter.toml` of this
-  release, stopped after those benches (the noise bench then failed to run
-  under the KLU solver, now mended);
-- extracted, function, startup, noise at tt and gm_ac: `signoff sim
-  signoff/filter.toml BENCH --corner C` of this release;
-- extracted, offset, noise at the other corners, core_loop and cm_loop:
-  the spec part of `signoff run signoff/filter.toml --only faults` of this
-  release, stopped during its function and startup benches; offset:
-  `signoff sim signoff/filter.toml offset --corner tt` with the bench of
-  this release (three runs at code 127 stopped); dac: "CI", not rerun on
-  this release;
-- schematic: `signoff run signoff/filter.toml` with the schematic cell,
-  before the layout key was set (wire loads removed).
 
 A figure in bold misses its limit, and "-" marks a corner at which the row
 is not judged. The rows that are not met are listed with their reasons in
@@ -136,44 +125,42 @@ is not judged. The rows that are not met are listed with their reasons in
 
 | row | tt | slow_cold | slow_hot | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| fc at code 0, kHz | 316 (352) | 283 (314) | 210 (233) | 318 (358) | <= 650 | met |
-| fc at code 127, MHz | 36.7 (36.2) | 42.8 (30.6) | **17.4** (20.8) | 34.6 (36.1) | >= 20 | missed |
-| gain at 2 fc below dc, code 0, dB | 25.5 (25.4) | 25.2 (25.2) | 24.9 (24.9) | 25.4 (25.4) | >= 15 | met |
-| gain at 2 fc below dc, code 127, dB | 37.6 (28.7) | 50.6 (21.3) | **7.7** (17.2) | 30.9 (28.7) | >= 15 | missed |
-| peak above dc gain, code 127, dB | 3.9 (4.0) | 2.0 (0) | 0 (0) | 3.8 (4.2) | none | - |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -42.1 (-47.1) | -35.6 (-39.6) | -39.2 (-41.5) | -50.4 (-50.3) | <= -35 | met |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.8 (59.8) | 59.7 (59.6) | **78.0** (**77.8**) | **67.0** (**67.1**) | <= 60 | missed |
-| offset sigma, 30 samples, code 0 / 127, mV | **6.46** / 4.60 (27 of 30 samples) (4.05 / 2.91) | - | - | - | <= 5 | missed |
-| supply current, code 127, mA | 5.84 (5.84) | - | - | - | <= 6 | met |
-| function mask margin, typical corner, dB | 0.34 (0.39) | - | - | - | >= 0 | met |
-| function mask margin, every corner, dB | 0.34 (0.39) | 0.07 (0.15) | **-0.42** (**-0.28**) | 0.53 (0.55) | >= 0 | missed |
-| start-up settling, code 0 / 127, us | 11.2 / 2.3 (11.0 / 2.2) | 16.0 / 3.1 (15.2 / 3.0) | 9.9 / 2.9 (9.7 / 2.8) | 7.0 / 2.0 (7.3 / 1.9) | <= 20 | met |
-| common-mode loop margin, worst node and code, deg | 52.9 (50.9) | 53.7 (50.8) | 53.7 (51.7) | 55.9 (52.2) | >= 45 | met |
-| core loop margin, both loops, worst code, deg (schematic blocks) | 55.4 (55.7) | 46.4 (46.7) | 48.3 (48.6) | 58.2 (58.4) | >= 45 | met |
-| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 57.8 (57.8) | 51.1 (51.1) | 53.5 (53.5) | 59.6 (59.7) | >= 45 | met |
-| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | 0.16 | 1.38 | 1.54 | -0.02 | -5 to 5 | met |
-| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.94 | 1.48 | 1.32 | 0.70 | <= 2 | met |
-| DAC step from code 63 to 64 less one LSB (project row), LSB | CI (-1.7e-4) | CI (-5.1e-5) | CI (-9.8e-6) | CI (1.8e-4) | -0.5 to 0.5 | schematic met |
+| fc at code 0, kHz | 286 (316) | 256 (283) | 189 (210) | 285 (318) | <= 650 | met |
+| fc at code 127, MHz | 36.8 (36.7) | 36.1 (42.8) | 26.9 (**17.4**) | 37.3 (34.6) | >= 20 | met |
+| gain at 2 fc below dc, code 0, dB | 18.3 (25.5) | 18.0 (25.2) | 17.7 (24.9) | 18.4 (25.4) | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 39.9 (37.6) | 40.5 (50.6) | 32.2 (**7.7**) | 40.5 (30.9) | >= 15 | met |
+| peaking, code 0 / 127, dB (project row) | 0.07 / **4.15** | 0.04 / **1.35** | 0.02 / 0 | 0.07 / **3.26** | <= 1 | missed |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -38.0 (-42.1) | **-33.0** (-35.6) | -35.7 (-39.2) | -46.3 (-50.4) | <= -35 | missed (regression) |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.5 (59.8) | **60.6** (59.7) | **78.9** (**78.0**) | **65.7** (**67.0**) | <= 60 | missed |
+| offset sigma, 30 samples, code 0 / 127, mV | **5.51** / 3.88 (**6.46** / 4.60) | - | - | - | <= 5 | missed |
+| supply current, code 127, mA | 5.91 (5.84) | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.51 (0.34) | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.51 (0.34) | 0.83 (0.07) | 0.73 (**-0.42**) | 0.52 (0.53) | >= 0 | met |
+| start-up settling, code 0 / 127, us | 5.1 / 1.8 (11.2 / 2.3) | 9.1 / 2.4 (16.0 / 3.1) | 3.7 / 2.3 (9.9 / 2.9) | 2.6 / 1.6 (7.0 / 2.0) | <= 20 | met |
+| start-up at code 127, 30 mismatch samples, tt, us (project row) | 1.68-1.84 | - | - | - | <= 20 | met |
+| overload residue 2-3 us after a burst, code 127, mV (project row) | **753** | 0.0002 | 0.0002 | 0.00003 | <= 1 | missed |
+| overload residue, 10 mismatch samples, tt, mV (project row) | **8 of 10 over**, worst 834 | - | - | - | <= 1 | missed |
+| common-mode loop margin, worst node and code, deg | 51.4 (52.9) | 53.7 (53.7) | 52.3 (53.7) | 50.9 (55.9) | >= 45 | met |
+| core loop margin, both loops, worst code, deg (schematic blocks) | 52.5 (55.4) | 50.6 (46.4) | 45.8 (48.3) | 54.2 (58.2) | >= 45 | met |
+| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 52.5 (57.8) | 50.6 (51.1) | 45.8 (53.5) | 55.1 (59.6) | >= 45 | met |
+| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | -0.73 | -0.31 | -0.84 | -0.62 | -5 to 5 | met |
+| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.33 | 0.73 | 0.72 | 0.35 | <= 2 | met |
+| DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
 | model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
 
-The supply current row is judged at tt alone. The startup bench prints the
-current at the other corners as well, and at fast_hot it is 7.27 mA. The
-replica bias raises I1 there to 155 uA a side against 104 uA at tt. The
-core loop bench opens both loops. At code 0 the common-mode margin is the
-smaller one at every corner, and at code 127 the differential margin is.
+The stretch rows are printed and do not fail a run: fc at code 127 is at
+least 25 MHz at every corner (26.9 MHz at slow_hot), and IM3 misses -45 dBc
+except at fast_hot.
 
-At full code, the core_loop bench (schematic blocks, the release before
-this one) gives these operating figures:
+![response at both end codes, four corners](plots/ac_corners.png)
 
-| figure | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| core's Gm lag at 20 MHz, without the feed-forward capacitors, deg | 17.9 | 17.3 | 19.1 | 17.1 |
-| core amplifier output (the quad's gate), V | 0.94 | 0.79 | 0.93 | 1.16 |
-| quad's tail V_DS, V | 0.29 | 0.13 | 0.31 | 0.52 |
-
-The lag is measured with the cell on node 1's MIM, without the ladder. The
-whole cell, with its feed-forward capacitors, lags 3.9 deg at tt and leads
-2.6 deg at slow_hot (gm_ac, extracted, code 127).
+Other figures from the same run:
+- The dc gain is -0.80 dB (code 0) and -0.45 dB (code 127) at tt.
+- The extracted cell's Gm, outputs held, lags 9.0, 5.6, 4.6 and 9.0 deg
+  at 20 MHz at tt, slow_cold, slow_hot and fast_hot (gm_ac, code 127).
+- The offset bench still takes its operating point from a 50 us
+  transient, and signoff notes ngspice's transient fallback for it; every
+  other bench found its operating point by gmin stepping.
 
 ## The drawn transconductor
 
@@ -181,10 +168,10 @@ whole cell, with its feed-forward capacitors, lags 3.9 deg at tt and leads
 
 `layout/lwt_gm.py` draws lwt_gm with its three blocks (`make layout`,
 build/layout/lwt_gm.gds; `make layout-plot` made the picture). The cell is
-171.8 x 468.9 um (80,575 um2). signoff's gm_cell configuration
+177.2 x 426.7 um (75,628 um2, signoff's figure for the drawing of this release). signoff's gm_cell configuration
 (`signoff run signoff/gm_cell.toml`) finds zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, matches the layout to the schematic
-in LVS, and extracts 3,357 fF of wiring capacitance (Magic, capacitance
+in LVS, and extracted 3,357 fF of wiring capacitance from the previous drawing (Magic, capacitance
 only). The quad is one row of four diffusions, pair 1 at the ends and
 pair 2 in the middle, A B B A in each; the triode pair is one lvt diffusion
 A B B A in an nwell tied to t; the amplifiers' input pairs, the fold and
@@ -195,11 +182,13 @@ labelled on met3 tracks right of the rows, with vdd and vss as 3 um rails;
 the four MIM capacitors stand right of the rails. doc/notes/lwt_gm-layout.md
 gives the floorplan and the failures met on the way.
 
-The extracted cell carries, at each pin (Magic's extraction, `make
-pin-caps`): outp 127 fF (30 fF of it to outn), cmsp 19 fF, inp 103 fF (60 fF
-of it to g2, beside the feed-forward capacitor). The ladder's node
-capacitors are those of the schematic release, so each node carries the
-pins of its cells besides its MIM.
+The extracted cell presents 1.17 pF a side at its inputs and 0.25 pF a
+side at its outputs (differential drive, the other port held, 20 MHz,
+code 127, tt; `make pin-caps` of this release), devices and wiring
+together; most of the input is the feed-forward MIM in series with the
+gate MIM. The ladder's node MIMs are chosen with these pins counted, so
+that the node totals stand at Cu, 2 Cu and Cu (3.88, 7.76 and 3.88 pF a
+side at tt).
 
 The core_loop bench opens nets inside the cell, which the flat extraction
 does not have, so its rows (core_loop_pm, core_loop_pm_cm) are judged on
@@ -213,22 +202,9 @@ extracted cell's Gm(jw) against the schematic's in closed loop instead.
 The plot shows the differential gain, outp - outn over the source
 (500 ohm a side included), at codes 0, 16, 64 and 127. `make plots` made it
 from `signoff sim signoff/filter.toml ac --corner tt --at code=0,16,64,127`
-(schematic, the release before this one; `make plots` now runs the
-extracted filter).
-
-| code | cutoff | gain at twice the cutoff, below dc | peak | dc gain |
-|---|---|---|---|---|
-| 0 | 0.35 MHz | 25.4 dB | 0.4 dB | -0.81 dB |
-| 16 | 5.29 MHz | 26.9 dB | 2.1 dB | -0.47 dB |
-| 64 | 18.8 MHz | 28.0 dB | 3.8 dB | -0.40 dB |
-| 127 | 36.2 MHz | 28.8 dB | 4.0 dB | -0.46 dB |
-
-The peaking grows with the code, because the feed-forward capacitors are
-fixed while the core loop's bandwidth follows I_t. The cell's phase at its
-own cutoff therefore moves with the code. Below the peak the passband dips
-0.7-0.9 dB under its dc gain, at about half the peak's frequency
-(0.92 dB at 151 kHz for code 0, 0.74 dB at 13.2 MHz for code 127).
-doc/notes/code-sweep.md gives nine codes.
+(extracted lwt_gm, this release). The peaking grows with the code, because
+the core loop's bandwidth follows I_t while the feed-forward capacitors are
+fixed, so the cell's phase at its own cutoff moves with the code.
 
 ## Design notes
 
@@ -245,14 +221,15 @@ doc/notes/code-sweep.md gives nine codes.
 - Capacitors.
   - The MIM density is 2.03 fF/um2 (tt), and no node capacitor has a lead
     resistor.
-  - The ladder holds 19.4 pF of MIM, both sides.
+  - The ladder holds 10.7 pF of MIM, both sides (0.50 and 4.86 pF a side on
+    nodes 1 and 2, none on node 3).
   - Each cell holds 9 pF of MIM: its gate capacitors and feed-forward
     capacitors.
   - Each cell also has a 27 pF nfet gate capacitor, 3400 um2 of gate, on its
     common-mode R-C branch.
   - vcm has 3.2 pF to vdd.
   - In the drawn cell the gate capacitor and the four MIM capacitors take
-    about a tenth of the 80,575 um2.
+    about a tenth of the cell's area.
 - The misses and their causes are on `signoff/pending`. The review
   findings are in `doc/design_review.rst`, and the design failures met on
   the way are in `doc/notes/`:

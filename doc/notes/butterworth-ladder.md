@@ -26,12 +26,14 @@ before any MIM was added, and the search then shrank node 2.
 The node totals now stand at Cu, 2 Cu and Cu with every pin counted
 (sizing/ladder_prototype.py). Node 3 cannot be smaller than the PGA's
 1 pF, two cell inputs, two cell outputs and its wire, 3.81 pF a side at
-tt, so it has no MIM at all; node 1 is made up to Cu with 0.49 pF (15.4 um)
-and node 2 to 2 Cu with 4.81 pF (48.9 um). The script measures the
+tt, so it has no MIM at all; node 1 is made up to Cu with 0.50 pF (15.6 um)
+and node 2 to 2 Cu with 4.86 pF (49.2 um), from the pins of the cell with
+the reworked amplifiers and the 44 um gate MIM. The script measures the
 extracted cell's pins at each locked corner (differential drive, the other
 port held, 20 MHz at code 127 and 300 kHz at code 0) and prints the pair's
-Q from the chosen capacitors and ideal cells: 0.991-1.020 at every corner
-and both end codes.
+Q from the chosen capacitors and ideal cells: 0.987-1.027 at every corner
+and both end codes (`python3 sizing/ladder_prototype.py` after `signoff run
+signoff/gm_cell.toml --only pex`).
 
 At code 0 the filter now reads 17.6-18.4 dB at twice the cutoff and at
 most 0.07 dB of peaking at every locked corner (extracted, `signoff sim
@@ -40,7 +42,8 @@ third-order Butterworth.
 
 ## What the ladder shows of the cell
 
-At code 127 the same runs read:
+With the released cell (40 um gate MIM, the amplifiers before
+doc/notes/core-amp-fold.md), at code 127 the same runs read:
 
 | corner | fc, MHz | gain at 2 fc below dc, dB | peaking, dB |
 |---|---|---|---|
@@ -59,3 +62,61 @@ cell leads by 1-2.6 deg below 25 MHz, so the pole pair's Q falls (droop
 to -5 dB at 20 MHz at slow_hot), and the resonance makes a second lobe at
 40 MHz (+0.2 dB at slow_cold), which the cutoff and twice-cutoff figures
 read as a shelf.
+
+## Attempts on the cell's phase (extracted cell, ac at the four corners)
+
+Each attempt re-sized the node MIMs for its own pins, so the ladder stayed
+at 1 : 2 : 1; the figures are from plain ngspice runs of the ac bench's
+decks with the extraction edited (MIM sizes) or with the drawn cell.
+
+1. Gate MIM and feed-forward MIM together, on the released amplifiers:
+   46/27 um removed the slow_cold lobe (40.5 MHz, 45 dB at 2 fc) but left
+   slow_hot at 16.4 MHz; 52/27 um gave 21.2 MHz and 20 dB at slow_hot with
+   4.1 dB of peaking at tt; 52/29 um lost slow_hot again (17.1 MHz).
+2. Quad widened (schematic cell, W 400 to 800 and 1600 um a device): the
+   phase at 20 MHz spread over 6 deg instead of 7 deg but lagged 5-20 deg
+   more, and the input and output pins grew; not taken.
+3. I1 from an ideal current instead of the replica (schematic cell): the
+   phase at 20 MHz spread from +10 deg (slow_cold) to -13 deg (fast_hot),
+   so the replica, which holds V_DS, is what keeps the spread small; the
+   review's lever of an overdrive that does not follow vdd was not built.
+4. Gate MIM alone, on the reworked amplifiers (doc/notes/core-amp-fold.md),
+   feed-forward MIM 25.5 um, fc / 2 fc attenuation / peaking at tt,
+   slow_hot:
+
+   | gate MIM | tt | slow_cold | slow_hot | fast_hot |
+   |---|---|---|---|---|
+   | 40 um | 38.8 MHz, 1.26 dB | 40.1 MHz, 0 dB | 16.7 MHz, 4.3 dB at 2 fc | 38.1 MHz, 1.09 dB |
+   | 42 um | 37.9, 2.57 | 38.1, 0.36 | 19.1 MHz, 11.1 dB at 2 fc | 37.9, 2.01 |
+   | 43 um | 37.4, 3.28 | 37.1, 0.76 | 21.5 MHz, 19.1 dB | 37.6, 2.56 |
+   | 44 um | 36.9, 4.02 | 36.3, 1.25 | 26.7 MHz, 31.6 dB | 37.4, 3.14 |
+   | 46 um | 35.9, 5.51 | 34.7, 2.37 | 27.3 MHz, 34.9 dB | 36.7, 4.36 |
+
+   44 um was taken: at 42-43 um slow_hot sits on the steep side of the
+   change from shelf to response. It meets fc_full and atten_2fc at every
+   corner and misses the peaking row at tt and fast_hot.
+
+The released cell's lag at each corner's own cutoff (make cell-budget,
+schematic, ideal bias) is 16.4 / 10.9 / 6.2 / 17.0 deg at tt / slow_cold /
+slow_hot / fast_hot, an 11 deg spread against the +-3 deg the plan asks.
+The spread is still open.
+
+## IM3 at slow_cold
+
+With the ladder at 1 : 2 : 1 the IM3 row read -32.96 dBc at slow_cold
+(signoff run of this release), where the old ladder read -35.6 dBc. A run
+that wrote every node shows where it grows: the input -64 dBc, node 1
+-45 dBc, node 2 -35.6 dBc, the output -33.0 dBc. Attempts, all on the im3
+deck at slow_cold with the extraction or the bias edited:
+
+1. Gate MIM 40 / 48 um: -32.4 / -33.0 dBc.
+2. M17 (the quad's source device) W 1.0-4.0 um against 1.8: -27.4 to
+   -33.8 dBc.
+3. Triode V_DS 10 % and 20 % higher (the replica's follower density):
+   -34.0 and -34.2 dBc, with 0.7 dB less output.
+4. Cu 15 % and 30 % larger (a MIM on node 3, the others scaled):
+   -31.3 and -29.1 dBc.
+5. Node 2 at 1.8 and 2.2 Cu: -33.7 and -32.3 dBc.
+
+None reaches -35 dBc; the row stays on the pending list as a regression,
+with -34.2 dBc as the best figure.
