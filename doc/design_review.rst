@@ -560,9 +560,10 @@ Every figure is from the schematic.
        already take).
      - signoff run, startup_mc, overload, overload_mc.
      - startup_mc met. overload met at slow_cold, slow_hot, fast_hot; at tt
-       the filter latches after the 0.45 V, 5 MHz burst (753 mV), and 8 of
-       10 samples miss. With the 40 um gate MIM the same bench read 36 nV
-       at tt. Open.
+       the 0.25 V, 5 MHz burst leaves the filter latched (753 mV) until the
+       next burst, and 8 of 10 samples miss. With a 40 or 42 um gate MIM
+       the bench recovers at tt (three attempts,
+       doc/notes/butterworth-ladder.md). Open.
    * - R19 operating points by Newton, CI within 30 minutes
      - Every filter bench's operating point fell back to gmin stepping or
        ngspice's transient; CI spent 7142 of 9568 bench seconds in offset.

@@ -31,8 +31,9 @@ the cutoffs, the gain at twice the cutoff and the function mask at every
 corner, and misses noise (slow_cold, slow_hot, fast_hot), offset at code 0
 (5.51 mV sigma) and, since the ladder moved to 1 : 2 : 1, IM3 at slow_cold
 (-33.0 dBc). Of the project rows, the response peaks 4.15 dB at tt and
-3.26 dB at fast_hot at full code, and at tt the filter latches after a
-0.45 V blocker burst (the overload row).
+3.26 dB at fast_hot at full code, and at tt a 0.25 V blocker burst
+leaves the filter in a latched state until the next burst (the overload
+row).
 
 The Verilog-A model is not built yet. What is not met or not built is
 listed in `signoff/pending`. The first cut and the other candidate cells

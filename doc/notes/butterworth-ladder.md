@@ -120,3 +120,21 @@ deck at slow_cold with the extraction or the bias edited:
 
 None reaches -35 dBc; the row stays on the pending list as a regression,
 with -34.2 dBc as the best figure.
+
+## Overload at tt against the gate MIM
+
+The overload bench at tt, nominal, on the extracted filter (plain ngspice
+runs of this release's overload deck with the gate MIM edited in the
+extraction), residue 2-3 us after each of the three bursts:
+
+| gate MIM | after 0.25 V, 5 MHz | after 0.45 V, 5 MHz | after 0.45 V, 60 MHz |
+|---|---|---|---|
+| 40 um | 0.01 uV | 0.09 uV | 0.08 uV |
+| 42 um | 0.09 uV | 0.12 uV | 0.09 uV |
+| 43 um | 743 mV | 0.04 uV | 0.04 uV |
+| 44 um (released) | 753 mV | 0.15 uV | 0.09 uV (signoff run) |
+
+From 43 um the filter has a second, latched state (the outputs 0.36 V
+either side of vcm) that a burst can set and the next burst can clear.
+At 42 um and below slow_hot misses fc_full (19.1 MHz), so the gate MIM
+cannot close both; the second state is what is left to find.
