@@ -1,6 +1,6 @@
 # Cutoff against code
 
-With the complementary cell (this release), the cutoff rises at every code
+With the complementary cell (the release before the 1 : 2 : 1 ladder), the cutoff rises at every code
 step, from 352 kHz at code 0 to 36.2 MHz at full code. The gain at twice
 the cutoff stays between 25.4 and 28.8 dB at every code, so review finding
 M4 no longer applies: the first cut's sag to 16.0 dB at the middle codes
@@ -32,3 +32,25 @@ doc/notes/cell-candidates.md). The row's limit is 650 kHz.
 
 The first cut's sweep (same command, before this release) ran from
 220 kHz to 27.6 MHz, with 16.0 dB at twice the cutoff at codes 63 and 64.
+
+## The release with the ladder at 1 : 2 : 1
+
+`make code-sweep` on this release (extracted lwt_gm, tt):
+
+| code | fc | gain at 2 fc below dc | peaking | dc gain |
+|---:|---:|---:|---:|---:|
+| 0 | 286 kHz | 18.3 dB | 0.07 dB | -0.80 dB |
+| 1 | 561 kHz | 18.6 dB | 0.11 dB | -0.72 dB |
+| 3 | 1.10 MHz | 19.0 dB | 0.19 dB | -0.64 dB |
+| 7 | 2.18 MHz | 19.7 dB | 0.35 dB | -0.55 dB |
+| 15 | 4.35 MHz | 20.7 dB | 0.66 dB | -0.47 dB |
+| 31 | 8.71 MHz | 22.5 dB | 1.17 dB | -0.42 dB |
+| 63 | 17.7 MHz | 27.9 dB | 1.93 dB | -0.39 dB |
+| 64 | 18.0 MHz | 28.1 dB | 1.95 dB | -0.39 dB |
+| 127 | 36.8 MHz | 39.9 dB | 4.15 dB | -0.45 dB |
+
+The low codes are now Butterworth (18.1 dB at twice the cutoff for the
+ideal response). The peaking grows with the code, past 1 dB from code 31
+on, because the cell's lag at its own cutoff grows with the cutoff: the
+core loop's bandwidth follows I_t, but the gate and feed-forward MIMs are
+fixed. The crossings were not rerun on this release.
