@@ -38,7 +38,7 @@ XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 * pfet line vpb for the triode tail and vcas
 XB6 vpb ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XB5 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* vcas: two stacked diodes at the quad cascodes' density, 10 uA
+* vcas: two stacked diodes at the quad cascodes' density, 5 uA
 XB1 vcas vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XB2 vcas vcas vc1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6

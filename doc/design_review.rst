@@ -475,7 +475,7 @@ Every figure is from the schematic.
      - Node totals at Cu, 2 Cu, Cu with the drawn cell's pins, wire and the
        PGA counted; node 3 has no MIM (sizing/ladder_prototype.py,
        doc/notes/butterworth-ladder.md).
-     - make pin-caps (Q 0.987-1.027 from the capacitors and ideal cells at
+     - make pin-caps (Q 0.988-1.027 from the capacitors and ideal cells at
        every corner and code); signoff run, ac; project row peaking.
      - Fixed in the ladder: at code 0 17.7-18.4 dB at 2 fc and at most 0.07
        dB of peaking at every corner (signoff run of this release). It cost
@@ -531,7 +531,7 @@ Every figure is from the schematic.
      - As B1.
      - make pin-caps; project row peaking (at most 1 dB, both end codes,
        every corner).
-     - Q met from the capacitors (0.987-1.027). Peaking met at code 0 and
+     - Q met from the capacitors (0.988-1.027). Peaking met at code 0 and
        at slow_hot; missed at tt (4.15), fast_hot (3.26), slow_cold (1.35).
        Crossings not rerun.
    * - R16 Gm at slow_hot against node 3's minimum

@@ -150,14 +150,19 @@ def measure_pins(netlist, corner, code, sides):
     return val
 
 
-def totals(val, mims_pf):
-    """Node totals a side (F) from one corner's pins and MIM capacitances."""
+def node_pins(val):
+    """Pin capacitance a side on each node, from one cell's input and output."""
+    return {node: outputs * val["cout"] + inputs * val["cin"]
+            for node, (outputs, inputs) in NODES.items()}
+
+
+def totals(val, sides):
+    """Node totals a side (F) from one corner's pins and MIMs (side 0: none)."""
+    pins = node_pins(val)
     out = {}
     for k, node in enumerate(NODES):
-        outputs, inputs = NODES[node]
-        pins = outputs * val["cout"] + inputs * val["cin"]
-        mim = val[f"cm{k}"] if mims_pf[node] > 0 else 0.0
-        out[node] = pins + mim + C_WIRE + (C_PGA if node == "node3" else 0.0)
+        mim = val[f"cm{k}"] if sides[node] > 0 else 0.0
+        out[node] = pins[node] + mim + C_WIRE + (C_PGA if node == "node3" else 0.0)
     return out
 
 
@@ -198,14 +203,12 @@ def main(argv=None):
     if args.sides:
         sides = dict(zip(NODES, args.sides))
     else:
-        pins = {node: NODES[node][0] * val["cout"] + NODES[node][1] * val["cin"] for node in NODES}
-        mims, cu = prototype_mims(pins)
+        mims, cu = prototype_mims(node_pins(val))
         sides = {node: round(mim_side(mims[node], area, perimeter), 1) for node in NODES}
         print(f"  Cu {cu * 1e12:.3f} pF; MIM a side: " + ", ".join(
             f"{node} {mims[node] * 1e12:.3f} pF ({sides[node]:g} um)" for node in NODES))
 
     # every corner with the chosen MIMs
-    mims_pf = {node: sides[node] for node in NODES}
     probe = [sides[node] if sides[node] > 0 else 10.0 for node in NODES]
     print(f"\ncorner     code  node totals pF a side   ratio      Q     real/w0  fc ideal MHz  Gm uS"
           + ("   fit: Q  real/w0  fc MHz" if args.ac else ""))
@@ -213,7 +216,7 @@ def main(argv=None):
     for corner in CORNERS:
         for code in (0, args.code):
             v = measure_pins(netlist, corner, code, probe)
-            tot = totals(v, mims_pf)
+            tot = totals(v, sides)
             real, w0, q = pole_summary(ladder_poles(tot["node1"], tot["node2"], tot["node3"], abs(v["gm"])))
             fc = abs(v["gm"]) / (2 * math.pi * tot["node3"])
             worst = max(worst, abs(q - 1))

@@ -31,7 +31,7 @@ and node 2 to 2 Cu with 4.86 pF (49.2 um), from the pins of the cell with
 the reworked amplifiers and the 44 um gate MIM. The script measures the
 extracted cell's pins at each locked corner (differential drive, the other
 port held, 20 MHz at code 127 and 300 kHz at code 0) and prints the pair's
-Q from the chosen capacitors and ideal cells: 0.987-1.027 at every corner
+Q from the chosen capacitors and ideal cells: 0.988-1.027 at every corner
 and both end codes (`python3 sizing/ladder_prototype.py` after `signoff run
 signoff/gm_cell.toml --only pex`).
 
