@@ -66,11 +66,20 @@ def configuration(path=CONFIG):
     return files, benches
 
 
-def deck_text(deck, cell_files, case, code):
+def included(cell_files, extracted=None):
+    """The files a run includes: the cells, with lwt_gm's own file replaced by
+    EXTRACTED when given (its block files stay, for the benches that break
+    nets inside the cell)."""
+    if extracted is None:
+        return list(cell_files)
+    return [Path(extracted) if Path(f).name == "lwt_gm.spice" else f for f in cell_files]
+
+
+def deck_text(deck, cell_files, case, code, extracted=None):
     """The plain ngspice deck of one run, as signoff would build it."""
     title, *lines = Path(deck).read_text().splitlines()
     cells = {Path(f).resolve() for f in cell_files}
-    body = [f".include {f}" for f in cell_files]
+    body = [f".include {f}" for f in included(cell_files, extracted)]
     for line in lines:
         include = INCLUDE.fullmatch(line)
         if include:
@@ -104,12 +113,12 @@ def figures(text):
     return found
 
 
-def run_one(folder, deck, post, cell_files, case, code, names):
+def run_one(folder, deck, post, cell_files, case, code, names, extracted=None):
     """Run one deck in FOLDER; return ({figure: value}, [reasons it failed])."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck_text(deck, cell_files, case, code))
+    (folder / "run.sp").write_text(deck_text(deck, cell_files, case, code, extracted))
 
     # Simulate
     try:
@@ -151,14 +160,14 @@ def column(bench, code, name):
     return f"{bench}.{name} ({code})"
 
 
-def table(results, cases):
+def table(results, cases, runs=RUNS):
     """Markdown table: cases as rows, figures as columns; 'failed' where a run failed."""
     heads = ["process", "vdd (V)", "temp (C)", "passives"]
-    heads += [column(bench, code, name) for bench, code, names in RUNS for name in names]
+    heads += [column(bench, code, name) for bench, code, names in runs for name in names]
     lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     for case in cases:
         cells = [case["process"], f"{case['vdd']:.2f}", str(case["temp"]), case["passives"]]
-        for bench, code, names in RUNS:
+        for bench, code, names in runs:
             found, _ = results[case_name(case), bench, code]
             for name in names:
                 cells.append(f"{found[name]:.4g}" if name in found else "failed")
@@ -178,12 +187,23 @@ def main(argv=None):
                         help="one crossing, e.g. ss,1.62,85,high (repeat; default: all 16)")
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2,
                         help="ngspice runs at a time (default 2)")
+    parser.add_argument("--bench", action="append", choices=sorted({run[0] for run in RUNS}),
+                        help="run only this bench (repeat; default: every bench)")
+    parser.add_argument("--extracted", type=Path, metavar="NETLIST",
+                        help="simulate this extracted lwt_gm (signoff run signoff/gm_cell.toml "
+                             "--only pex writes build/signoff/gm_cell/netlists/lwt_gm.spice) "
+                             "in place of its schematic")
     parser.add_argument("--out", type=Path, default=OUT, help="run folders and table.md")
     args = parser.parse_args(argv)
     cases = args.case or CASES
+    runs = [run for run in RUNS if not args.bench or run[0] in args.bench]
+    if args.extracted:
+        args.extracted = args.extracted.resolve()
+        if not args.extracted.is_file():
+            raise SystemExit(f"crossings: no extracted netlist {args.extracted}")
 
     cell_files, benches = configuration()
-    for bench, _, _ in RUNS:
+    for bench, _, _ in runs:
         if bench not in benches:
             raise SystemExit(f"crossings: no bench {bench} with a deck in {CONFIG}")
     missing = [f for f in cell_files if not f.is_file()]
@@ -194,11 +214,11 @@ def main(argv=None):
     jobs = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for case in cases:
-            for bench, code, names in RUNS:
+            for bench, code, names in runs:
                 deck, post = benches[bench]
                 folder = args.out / case_name(case) / f"{bench}_code{code}"
                 jobs[case_name(case), bench, code] = pool.submit(
-                    guarded, folder, deck, post, cell_files, case, code, names)
+                    guarded, folder, deck, post, cell_files, case, code, names, args.extracted)
         results = {}
         for key, job in jobs.items():
             results[key] = job.result()
@@ -207,8 +227,11 @@ def main(argv=None):
                   flush=True)
 
     # Write the table, then fail if any run failed
+    source = (f"extracted lwt_gm ({args.extracted}) with schematic lwt_bias and lwt_dac7"
+              if args.extracted else "schematic")
     text = (f"Crossings of the filter's shortest benches: benches/crossings.py at {revision()}, "
-            f"schematic, plain ngspice with the kit's corner models.\n\n" + table(results, cases))
+            f"{source}, plain ngspice with the kit's corner models.\n\n"
+            + table(results, cases, runs))
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "table.md").write_text(text)
     print(text)

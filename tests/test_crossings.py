@@ -140,3 +140,30 @@ def test_runner_crash_counts_as_failed(tmp_path, header):
                                       SLOW_HOT, 0, ("half_v",))
     assert found == {}
     assert failed[0].startswith("runner: FileNotFoundError")
+
+
+# An extracted lwt_gm takes the place of its schematic file alone; the deck's
+# own copy of the schematic still goes.
+def test_deck_text_extracted(header, tmp_path):
+    netlist = tmp_path / "lwt_gm_pex.spice"
+    netlist.write_text(".subckt lwt_gm a b\n.ends lwt_gm\n")
+    files, _ = crossings.configuration(CASES / "filter.toml")
+    text = crossings.deck_text(CASES / "divider.sp", files, SLOW_HOT, 63, netlist)
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert includes == [f".include {netlist}", f".include {ROOT}/cells/lwt_vicore.spice",
+                        f".include {ROOT}/cells/lwt_bias.spice",
+                        f".include {ROOT}/cells/lwt_lpf3.spice"]
+
+
+def test_included_keeps_schematic_without_netlist():
+    files, _ = crossings.configuration(CASES / "filter.toml")
+    assert crossings.included(files) == files
+    assert crossings.included(files, "x/lwt_gm.spice")[0] == crossings.Path("x/lwt_gm.spice")
+
+
+def test_missing_netlist_refused(tmp_path):
+    proc = subprocess.run([sys.executable, str(SCRIPT), "--extracted", str(tmp_path / "none.spice"),
+                           "--out", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert proc.returncode != 0
+    assert "no extracted netlist" in proc.stderr

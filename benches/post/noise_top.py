@@ -43,8 +43,11 @@ def contributors(text):
     if not names:
         raise ValueError("no per-source lines: run .noise with pts_per_summary = 1")
     # a part's name is its device's name plus "." or "_" and a suffix
-    parts = {n for n in names for d in names
-             if n != d and (n.startswith(d + ".") or n.startswith(d + "_"))}
+    # Look the prefixes up in a set: the extracted filter has about 27,000
+    # lines, and comparing every pair took minutes a run.
+    known = set(names)
+    parts = {n for n in names
+             if any(n[i] in "._" and n[:i] in known for i in range(1, len(n)))}
     devices = [(n, values[n]) for n in names if n not in parts]
     devices.sort(key=lambda nv: -nv[1])
     return values["frequency"], values["inoise_spectrum"], onoise, devices
