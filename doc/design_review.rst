@@ -569,8 +569,13 @@ Every figure is from the schematic.
        ngspice's transient; CI spent 7142 of 9568 bench seconds in offset.
      - medium
      - None found: Newton alone fails on lwt_bias with lwt_dac7 alone, on
-       one cell and on the filter, with or without the B4 change; node sets
-       and more gmin steps do not help (doc/notes/core-amp-fold.md).
+       one cell and on the filter, with or without the B4 change, and on the
+       filter node sets and more gmin steps do not help
+       (doc/notes/core-amp-fold.md). The
+       smallest failing deck is one pfet cascode mirror (lvt cascode on the
+       mirror gate) into a resistor, which converges from a node set or by
+       gmin stepping to the same solution; the benches keep gmin
+       stepping.
      - signoff run notes; scratch runs with gminsteps=0 srcsteps=0.
      - Open. Only the offset bench still needs ngspice's transient
        fallback; the whole run took 32 minutes and 12,900 bench seconds

@@ -146,3 +146,35 @@ gminsteps=0 srcsteps=0` added (ngspice run by hand, tt):
 So the code-following vcn does not make Newton converge on one cell or on
 the filter. The benches still find their operating points by gmin stepping
 (the ac bench: dynamic gmin stepping fails, true gmin stepping completes).
+
+### Where Newton stalls in the bias
+
+The bias block alone (lwt_bias with its ports on ideal sources, tt, plain
+ngspice with `.option gminsteps=0 srcsteps=0`) was cut down section by
+section. Newton converges on the nfet reference, its copy and the vbp diode
+together, and on the triode replica with vbp from an ideal source. It stops
+converging as soon as the 10 uA pfet mirror into rg (XMPG1, XMPG2 and its
+lvt cascode XMPGC) loads the resistor chain. The smallest deck that fails
+is the vbp diode stack fed by an ideal 10 uA sink, with one copy of the
+stack (two 36/3 units and a 40/1 lvt cascode, gate on vbp) into a 32 kOhm
+resistor:
+
+| variant of that deck | Newton from rest |
+|---|---|
+| as described | fails, also with 100,000 iterations |
+| cascode 10, 20, 40 or 80 um wide, L 0.8-1.2 um, nf 1-4 | fails |
+| cascode as pfet_01v8 (not lvt), which leaves the unit in triode | converges |
+| an nfet diode in place of the resistor | converges |
+| rg held by a source | converges |
+| a node set at the solution | converges (rg 0.3200276 V) |
+| dynamic gmin stepping | converges (rg 0.3200276 V) |
+| ngspice's transient fallback | ends at rg 0.3189157 V, 1.1 mV off |
+
+So Newton from ngspice's zero start cycles on an ordinary cascoded source
+that drives a resistor, and gmin stepping lands on the exact solution. That
+is a property of the start, not of a second state of the circuit, and the
+same pattern (a cascoded source into a resistor or a capacitor-coupled
+node) is found in the cells. The benches keep gmin stepping. Note that the
+transient fallback does not end on the exact operating point, so a figure
+taken at it must come from an analysis that holds there (the offset bench's
+200 ns hold check and its 10 Hz ac gain).
