@@ -118,8 +118,29 @@ deck at slow_cold with the extraction or the bias edited:
    -31.3 and -29.1 dBc.
 5. Node 2 at 1.8 and 2.2 Cu: -33.7 and -32.3 dBc.
 
+6. Triode pair W 14 to 11 um a side (its V_DS 27 % higher at the same
+   I1, so the cell's Gm 21 % lower): -34.2 dBc. The same change in one
+   cell alone (the gm_ac fixture driven by the two tones, outputs held,
+   schematic copy) took the cell's output current from -37.6 to -42.1 dBc,
+   so the filter gained far less than its cells.
+7. Where the rest comes from. One cell alone reads -36.4 dBc (extracted)
+   and swinging its outputs with the tones moves that by 0.1 dB, while the
+   filter reads -33.0. With each feed-forward capacitor driven from an
+   ideal copy of its input (a test, not a circuit), the filter reads
+   -36.6 dBc with the same output. The quad gates swing as the logarithm
+   of the side currents, 2 n U_T artanh of the triode's modulation (0.7 at
+   the peak here), and the feed-forward capacitors return that distorted
+   swing as a current into the ladder nodes, the cells' inputs. Node 2 is
+   where it shows, because its net drive is the small difference of the
+   currents of Xg12 and Xg32. A 18 um feed-forward capacitor (0.65 pF)
+   oscillates at slow_cold, and one taken from the X nodes instead of the
+   inputs oscillates too.
+
 None reaches -35 dBc; the row stays on the pending list as a regression,
-with -34.2 dBc as the best figure.
+with -34.2 dBc as the best figure. The next step is a feed-forward that
+does not load the ladder node with the gate swing, or a triode modulation
+well under 0.7 at cold (the linear range that V_DS gives against the
+200 mV peak of the two tones).
 
 ## Overload at tt against the gate MIM
 
