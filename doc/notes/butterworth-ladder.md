@@ -128,13 +128,21 @@ deck at slow_cold with the extraction or the bias edited:
    filter reads -33.0. With each feed-forward capacitor driven from an
    ideal copy of its input (a test, not a circuit), the filter reads
    -36.6 dBc with the same output. The quad gates swing as the logarithm
-   of the side currents, 2 n U_T artanh of the triode's modulation (0.7 at
-   the peak here), and the feed-forward capacitors return that distorted
+   of the side currents, 2 n U_T artanh of the triode's modulation (about 0.7
+   at the peak here), and the feed-forward capacitors return that distorted
    swing as a current into the ladder nodes, the cells' inputs. Node 2 is
    where it shows, because its net drive is the small difference of the
    currents of Xg12 and Xg32. A 18 um feed-forward capacitor (0.65 pF)
    oscillates at slow_cold, and one taken from the X nodes instead of the
    inputs oscillates too.
+8. The feed-forward charge sent through each core amplifier's output
+   cascode instead (the capacitor from the input to the fold node f2,
+   whose voltage the cascode holds, so the gate swing cannot reach the
+   ladder): in one cell (gm_ac deck, slow_cold, extracted with the
+   capacitor moved) |Gm| peaks 1.72 times its dc value at 40 MHz with
+   -95 deg (1.04 and -26 deg as drawn), with the gate MIM at 44 um or
+   51 um, because the fold node's own pole enters the feed-forward path.
+   Not carried to the filter.
 
 None reaches -35 dBc; the row stays on the pending list as a regression,
 with -34.2 dBc as the best figure. The next step is a feed-forward that
