@@ -139,9 +139,10 @@ deck at slow_cold with the extraction or the bias edited:
    cascode instead (the capacitor from the input to the fold node f2,
    whose voltage the cascode holds, so the gate swing cannot reach the
    ladder): in one cell (gm_ac deck, slow_cold, extracted with the
-   capacitor moved) |Gm| peaks 1.72 times its dc value at 40 MHz with
-   -95 deg (1.04 and -26 deg as drawn), with the gate MIM at 44 um or
-   51 um, because the fold node's own pole enters the feed-forward path.
+   capacitor moved) |Gm| reads 1.72 times its dc value at 40 MHz with
+   -95 deg (1.04 and -26 deg as drawn), and with the gate MIM at 51 um to
+   keep the gate's capacitance its peak is still 5.2 dB, because the fold
+   node's own pole enters the feed-forward path.
    Not carried to the filter.
 
 None reaches -35 dBc; the row stays on the pending list as a regression,
