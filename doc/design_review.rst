@@ -378,8 +378,10 @@ Every figure is from the schematic.
      - None yet. The feed-forward capacitors and the node capacitors must
        be sized together for the phase spread over temperature as well as
        the MIM corner.
-     - crossings run (doc/notes/crossings.md)
-     - open; the crossings were not rerun on this release's ladder
+     - crossings run (doc/notes/crossings.md), extracted cell
+     - open: 23.0 / 22.0 dB at ss / ff, 1.62 V, -20 C, passives low, and
+       12.5 / 13.0 dB at 1.98 V (crossings run of this release, extracted
+       cell); on signoff/pending as crossings_peaking
    * - L1 drawn fingers narrower than the schematic's
      - The first drawing split the quad, the triode pair, the tails and
        others into more, narrower fingers than the schematic's nf. The
