@@ -144,6 +144,10 @@ deck at slow_cold with the extraction or the bias edited:
    keep the gate's capacitance its peak is still 5.2 dB, because the fold
    node's own pole enters the feed-forward path.
    Not carried to the filter.
+9. Feed-forward and gate MIMs scaled together, so that the feed-forward
+   ratio stays and the capacitor that returns the gate swing shrinks:
+   their areas times 0.5 / 0.75 / 1.25 / 1.5 read -30.6 / -32.6 / -32.0 /
+   -30.5 dBc, so the released pair sits near the best of this family.
 
 None reaches -35 dBc; the row stays on the pending list as a regression,
 with -34.2 dBc as the best figure. The next step is a feed-forward that
