@@ -35,10 +35,10 @@ XMPRC vbp vbp pr vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.
 * triode replica, the cells' I1 reference
 * An amplifier holds one finger of the cells' triode device at a V_SD of
 * n U_T ln 64 (the followers below), with the triode pairs' own V_SG (gate
-* at rg, seven segments above vss); its current sets every cell's triode
+* at rg, ten segments above vss); its current sets every cell's triode
 * tail, so the cells' V_DS is proportional to temperature and their Gm/I_t
 * follows the core amplifiers' gm/I.
-XMBR rs rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBR rs rgc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pass device and the current master q
 XMBP rs ro q vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMBQ q q vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -69,6 +69,13 @@ XRG4 rg3 rg4 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XRG5 rg4 rg5 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XRG6 rg5 rg6 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XRG7 rg6 vss vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+* rgc: three more segments above rg, which carry only the vcm clamp's current
+* The clamp lowers vcm by 45 kOhm times its current and raises rgc by the same
+* drop (ten segments, seven of them shared with rg), so the replica's V_SG
+* stays equal to the triode pairs'. Without clamp current rgc equals rg.
+XRC1 rgc rc1 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRC2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRC3 rc2 rg vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 * copy of q into the pfet line ra that feeds the ibias pins
 XMQ1 ra q vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMBA ra ra vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,7 +90,7 @@ XMPB6 ibias6 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=
 XMPB7 ibias7 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 XMPB8 ibias8 ra vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 
-* vcm, 0.45 V below vdd
+* vcm, 0.45 V below vdd up to the clamp
 * five nfet units, 10 uA, through 45 kOhm from vdd
 XMNV1 nv iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNV2 nv iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,6 +111,73 @@ XRV9 rv8 rv9 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XRV10 rv9 vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 * 3.2 pF MIM to vdd, which vcm follows
 XCV vcm vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* vcm clamp
+* An amplifier compares vcm with vcl and, once vcm would pass it, turns on
+* XMCL, which takes the chain's extra current into the rg string. Above the
+* clamp the triode pairs' V_SG (vcm + V_DS) and the replica's both stop
+* following vdd, so I1 and Gm hold over the supply. Below it XMCL's gate is
+* at vdd and nothing leaks, which slow_hot needs: 44 mV less vcm there
+* brought back the core loop's shelf (doc/notes/supply-overdrive.md).
+XMCL rgc oc vcm vcm sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* nfet pair, one 2 uA reference unit
+XMA1 oc vcm at vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 ob vcl at vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAT at iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 ob ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4 oc ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dominant pole at oc
+XCA oc vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* vcl: a PTAT level from a beta multiplier, nU_T ln 8 across two segments
+XPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB2 nb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNB2 pb1 nb1 nbs vss sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XRB1 nbs rb1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRB2 rb1 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+* start-up, pb1 pulled down while k is high
+XNBK pb1 k vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy into 40 segments
+XPB3 vcl pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRL1 vcl rl1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL4 rl3 rl4 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL5 rl4 rl5 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL6 rl5 rl6 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL7 rl6 rl7 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL8 rl7 rl8 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL9 rl8 rl9 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL10 rl9 rl10 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL11 rl10 rl11 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL12 rl11 rl12 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL13 rl12 rl13 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL14 rl13 rl14 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL15 rl14 rl15 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL16 rl15 rl16 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL17 rl16 rl17 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL18 rl17 rl18 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL19 rl18 rl19 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL20 rl19 rl20 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL21 rl20 rl21 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL22 rl21 rl22 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL23 rl22 rl23 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL24 rl23 rl24 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL25 rl24 rl25 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL26 rl25 rl26 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL27 rl26 rl27 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL28 rl27 rl28 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL29 rl28 rl29 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL30 rl29 rl30 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL31 rl30 rl31 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL32 rl31 rl32 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL33 rl32 rl33 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL34 rl33 rl34 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL35 rl34 rl35 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL36 rl35 rl36 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL37 rl36 rl37 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL38 rl37 rl38 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL39 rl38 rl39 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL40 rl39 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 
 * iunit, 20 uA into the DAC's reference
 * four pfet units: the DAC's 16 pF line charges in 0.6-0.7 us [sizing: dac line, iunit]
