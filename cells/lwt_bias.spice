@@ -113,11 +113,13 @@ XRV10 rv9 vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XCV vcm vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * vcm clamp
 * An amplifier compares vcm with vcl and, once vcm would pass it, turns on
-* XMCL, which takes the chain's extra current into the rg string. Above the
-* clamp the triode pairs' V_SG (vcm + V_DS) and the replica's both stop
-* following vdd, so I1 and Gm hold over the supply. Below it XMCL's gate is
-* at vdd and nothing leaks, which slow_hot needs: 44 mV less vcm there
-* brought back the core loop's shelf (doc/notes/supply-overdrive.md).
+* XMCL, which takes the chain's extra current through rgc. Above the clamp
+* the triode pairs' V_SG (vcm + V_DS) and the replica's stop following vdd,
+* so I1 and Gm hold over the supply. Below it XMCL's gate sits at vdd.
+* vcl is proportional to temperature (1.22 V at -20 C, 1.42 V at 27 C), so
+* the clamp acts at cold from about 1.7 V and at none of the locked corners.
+* A clamp that also acted at tt took 17 % of I1 there and raised the noise
+* to 63.2 nV/rtHz (doc/notes/supply-overdrive.md).
 XMCL rgc oc vcm vcm sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * nfet pair, one 2 uA reference unit
 XMA1 oc vcm at vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -127,7 +129,7 @@ XMA3 ob ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 
 XMA4 oc ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * dominant pole at oc
 XCA oc vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-* vcl: a PTAT level from a beta multiplier, nU_T ln 8 across two segments
+* vcl: beta multiplier, n U_T ln 8 across two segments, copied into forty
 XPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPB2 nb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -136,7 +138,6 @@ XRB1 nbs rb1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRB2 rb1 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 * start-up, pb1 pulled down while k is high
 XNBK pb1 k vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* copy into 40 segments
 XPB3 vcl pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRL1 vcl rl1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
