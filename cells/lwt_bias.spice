@@ -127,18 +127,23 @@ XMA2 ob vcl at vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMAT at iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA3 ob ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA4 oc ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* dominant pole at oc
-XCA oc vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-* vcl: beta multiplier, n U_T ln 8 across two segments, copied into forty
-XPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB2 nb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dominant pole at oc, to vdd
+* The MIM goes to vdd so that oc rises with the supply at power-up and the
+* clamp starts off. To vss, oc started at 0 V and the amplifier's 2 uA
+* slewed it for 2 us, while the clamp held vcm low (0.81 V at 1 us, tt).
+XCA oc vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* vcl: beta multiplier, n U_T ln 8 across two segments, copied into 41
+* pfets 128 um2 each: vcl within about 14 mV (one sigma) of its level, against
+* 76 mV from vcm at slow_cold and 81 mV at tt
+XPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB2 nb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNB2 pb1 nb1 nbs vss sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XRB1 nbs rb1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRB2 rb1 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 * start-up, pb1 pulled down while k is high
 XNBK pb1 k vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB3 vcl pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB3 vcl pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRL1 vcl rl1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
@@ -178,7 +183,8 @@ XRL36 rl35 rl36 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL37 rl36 rl37 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL38 rl37 rl38 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL39 rl38 rl39 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
-XRL40 rl39 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL40 rl39 rl40 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+XRL41 rl40 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 
 * iunit, 20 uA into the DAC's reference
 * four pfet units: the DAC's 16 pF line charges in 0.6-0.7 us [sizing: dac line, iunit]
