@@ -141,8 +141,17 @@ XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=
 XNB2 pb1 nb1 nbs vss sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XRB1 nbs rb1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRB2 rb1 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
-* start-up, pb1 pulled down while k is high
-XNBK pb1 k vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up, pb1 pulled down until nb1 carries current
+* Without it the multiplier can rest at zero current, vcl at 0 V, and the
+* clamp then holds vcm near 0.84 V (startup bench, tt, code 0). A kick from
+* node k instead loaded k and slowed the code-0 start-up by 1.3 us.
+* pull-up: three long pfets as on k; XSD has XNB1's density, so it sinks
+* about four times their current once the multiplier runs
+XSP1 sp1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSP2 sp2 vss sp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSP3 sg vss sp2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD sg nb1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSS pb1 sg vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB3 vcl pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRL1 vcl rl1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
