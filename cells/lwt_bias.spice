@@ -116,7 +116,7 @@ XCV vcm vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * XMCL, which takes the chain's extra current through rgc. Above the clamp
 * the triode pairs' V_SG (vcm + V_DS) and the replica's stop following vdd,
 * so I1 and Gm hold over the supply. Below it XMCL's gate sits at vdd.
-* vcl is proportional to temperature (1.22 V at -20 C, 1.42 V at 27 C), so
+* vcl is proportional to temperature (1.19 V at -20 C, 1.44 V at 27 C), so
 * the clamp acts at cold from about 1.7 V and at none of the locked corners.
 * A clamp that also acted at tt took 17 % of I1 there and raised the noise
 * to 63.2 nV/rtHz (doc/notes/supply-overdrive.md).
@@ -134,7 +134,7 @@ XMA4 oc ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 
 XCA oc vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * vcl: beta multiplier, n U_T ln 8 across two segments, copied into 41
 * pfets 128 um2 each: vcl within about 14 mV (one sigma) of its level, against
-* 76 mV from vcm at slow_cold and 81 mV at tt
+* 74 mV above vcm at slow_cold and 92 mV at tt
 XPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPB2 nb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -42,7 +42,7 @@ are in git history (commit e6b194d).
 ## Block diagram
 
 ```
- iref 10 uA ->+----------+  vcm (vdd - 0.45 V, also to the mixer)
+ iref 10 uA ->+----------+  vcm (vdd - 0.45 V, clamped at cold; also to the mixer)
               | lwt_bias |-----------------------------------------------+
  tune[6:0] -->| lwt_dac7 |  itune 1..8 ((code+1) x 0.1 uA), ibias 1..8   |
               +----------+  (ibias: copies of the triode replica)        |

@@ -46,8 +46,11 @@ locked corners, unless another run is named.
 | vdd, vss | supply | 1.62-1.98 V | 5.84 mA at tt, code 127 |
 
 vcm is 10 uA through 45 kOhm of res_high_po below vdd, so it follows
-both the supply and the resistor corner. The mixer must bias its outputs
-from it.
+both the supply and the resistor corner. At cold and high supply a clamp
+in lwt_bias holds it at a level proportional to temperature (1.23 V at
+ss, -20 C, 1.8 V and 1.27 V at 1.98 V), so the triode pairs' overdrive
+and Gm stop following vdd there. The clamp is off at the four locked
+corners. The mixer must bias its outputs from vcm.
 
 ### lwt_gm
 
@@ -86,10 +89,10 @@ lists the four as the cell's schematic.
 | iref | in | an nfet V_GS | 10 uA into the pin, from a higher node |
 | iunit | out | lwt_dac7's unit gate line | 20 uA out of the pin |
 | idac | in | vdd - V_SG, 0.46 V at slow_cold and full code, up to 1.02 V at fast_hot | (code + 1) x 0.4 uA out of the pin, drawn by lwt_dac7 |
-| vcm | out | vdd - 0.45 V, as in lwt_lpf3 | drives gates only |
+| vcm | out | vdd - 0.45 V, clamped at cold above about 1.7 V, as in lwt_lpf3 | drives gates only |
 | itune1..itune8 | out | 0.60-0.69 V, the cell's diode | (code + 1) x 0.1 uA (idac/4) out of each pin |
 | ibias1..ibias8 | out | the cell's nfet diode | 0.58 of the triode replica's current, as in lwt_gm |
-| vdd, vss | supply | 1.62-1.98 V | 295 uA at tt with lwt_dac7 at code 127, iref included (262-331 uA over the corners) |
+| vdd, vss | supply | 1.62-1.98 V | 304 uA at tt with lwt_dac7 at code 127, iref included (262-331 uA over the corners before the vcm clamp, which adds 7-10 uA) |
 
 A replica finger of the cells' triode device, held by an amplifier at a
 V_SD of n U_T ln 64, sets the ibias current. So the cells' triode V_DS is

@@ -110,32 +110,51 @@ The lag at each locked corner's own cutoff, code 127:
 ## Change kept: the clamp on a PTAT level
 
 vcl now comes from a beta multiplier (n U_T ln 8 across two resistor
-segments, copied into forty), 1.22 V at -20 C and 1.42 V at 27 C, so the
-clamp acts only at cold above about 1.7 V. It is off at all four locked
-corners. Their operating points and figures are those of the release
-(gm_ac and ac at the four corners, identical to four digits). The replica's
-gate moved to rgc, three segments above rg that carry only the clamp's
-current. Without clamp current rgc equals rg, so the released string and
-its 10 uA feed are unchanged.
+segments, copied into 41). It is 1.19 V at -20 C and 1.44 V at 27 C
+(1.8 V), so the clamp acts only at cold above about 1.7 V. It is off at
+all four locked corners, with vcl 74 mV above vcm at slow_cold, 92 mV at
+tt, 148 mV at fast_hot and 397 mV at slow_hot. Their operating points and
+Gm(jw) are those of the release to four digits (gm_ac copies), and so are
+the filter's ac figures (signoff sim ac, below). The replica's gate moved
+to rgc, three segments above rg that carry only the clamp's current.
+Without clamp current rgc equals rg, so the released string and its
+10 uA feed are unchanged.
 
 Schematic cell (gm_ac copies), ss, -20 C, passives high:
 
 | vdd | vcm | I1 | Gm, code 0 | Gm, code 127 | lag at own cutoff |
 |---|---|---|---|---|---|
 | 1.62 V | 1.115 V | 58.1 uA | 6.92 uS | 632 uS | 10.8 deg |
-| 1.80 V | 1.224 V | 75.3 uA | 7.10 uS | 653 uS | 11.0 deg |
-| 1.98 V | 1.252 V | 83.5 uA | 6.84 uS | 629 uS | 8.2 deg |
+| 1.80 V | 1.230 V | 76.0 uA | 7.14 uS | 656 uS | 11.3 deg |
+| 1.98 V | 1.266 V | 85.1 uA | 6.90 uS | 636 uS | 8.7 deg |
 
-Gm now stays within +3.4 % and -1.2 % of its 1.62 V value. At tt, where
-the clamp acts only at 1.98 V, it stays within 2.7 %. The filter at ss,
--20 C, passives high (crossings, extracted):
+Gm stays within 3.9 % of its 1.62 V value (released: 12.6 %). At tt the
+clamp acts only near 1.98 V, and Gm stays within 2.7 % as before. The
+filter at ss, -20 C, passives high (crossings, extracted):
 
 | vdd | fc, code 0 | fc, code 127 | 2 fc, code 127 | peaking, code 127 |
 |---|---|---|---|---|
 | 1.62 V | 256 kHz | 36.1 MHz | 40.5 dB | 1.35 dB |
 | 1.98 V, released | 296 kHz | 36.1 MHz | 37.0 dB | 3.21 dB |
-| 1.98 V, clamp | 259 kHz | 33.4 MHz | 33.5 dB | 0.31 dB |
+| 1.98 V, clamp | 262 kHz | 33.7 MHz | 34.0 dB | 0.44 dB |
 
 The full-code cutoff falls with the peaking because the cell lags less
 at the higher supply. B2, the spread over the locked corners, is not
 changed by this clamp.
+
+Three faults of the first builds were fixed on the way:
+- The amplifier's pole MIM went to vss, so oc started at 0 V and the clamp
+  held vcm at 0.81 V 1 us into the start-up bench (tt, code 127). To vdd,
+  oc rises with the supply and vcm follows the release's waveform.
+- The multiplier can rest at zero current. Without a start-up it did, and
+  the clamp held vcm at 0.84 V (startup bench, tt, code 0). A kick from
+  node k loaded that node and slowed the code-0 start-up from 5.0 to
+  6.3 us. The multiplier now has its own weak pull-up against a copy of
+  its diode, and settles in 5.0 us (code 0) and 1.77 us (code 127).
+- Larger multiplier pfets (W=16, L=8) lowered vcl by 25 mV, and the
+  string went from 40 to 41 segments to restore the margin at slow_cold.
+
+When the clamp acts its loop has 23-33 dB of gain, crosses at
+0.5-1.1 MHz and keeps 63-81 deg of phase margin with up to 4 pF more on
+vcm (plain ngspice, loop broken at the clamp pfet's gate: ss and ff at
+-20 C and 1.98 V, tt at 1.98 V).
