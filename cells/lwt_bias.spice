@@ -133,8 +133,8 @@ XMA4 oc ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 
 * slewed it for 2 us, while the clamp held vcm low (0.81 V at 1 us, tt).
 XCA oc vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * vcl: beta multiplier, n U_T ln 8 across two segments, copied into 41
-* pfets 128 um2 each: vcl within about 14 mV (one sigma) of its level, against
-* 74 mV above vcm at slow_cold and 92 mV at tt
+* pfets 128 um2 each: vcl within 16 mV (one sigma, 20 samples) of its level,
+* against 74 mV above vcm at slow_cold and 92 mV at tt
 XPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPB2 nb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -129,7 +129,7 @@ Schematic cell (gm_ac copies), ss, -20 C, passives high:
 | 1.98 V | 1.266 V | 85.1 uA | 6.90 uS | 636 uS | 8.7 deg |
 
 Gm stays within 3.9 % of its 1.62 V value (released: 12.6 %). At tt the
-clamp acts only near 1.98 V, and Gm stays within 2.7 % as before. The
+clamp acts only near 1.98 V, and Gm stays within 2.7 % (released 3.2 %). The
 filter at ss, -20 C, passives high (crossings, extracted):
 
 | vdd | fc, code 0 | fc, code 127 | 2 fc, code 127 | peaking, code 127 |
@@ -154,7 +154,7 @@ Three faults of the first builds were fixed on the way:
 - Larger multiplier pfets (W=16, L=8) lowered vcl by 25 mV, and the
   string went from 40 to 41 segments to restore the margin at slow_cold.
 
-When the clamp acts its loop has 23-33 dB of gain, crosses at
-0.5-1.1 MHz and keeps 63-81 deg of phase margin with up to 4 pF more on
+When the clamp acts its loop has 24-33 dB of gain, crosses at
+0.45-1.1 MHz and keeps 63-81 deg of phase margin with up to 4 pF more on
 vcm (plain ngspice, loop broken at the clamp pfet's gate: ss and ff at
 -20 C and 1.98 V, tt at 1.98 V).
