@@ -66,8 +66,10 @@ The lag at each locked corner's own cutoff, code 127:
    lag at the corners' own cutoffs became 11.8 / 10.8 / 6.2 / 10.3 deg
    (schematic), a 5.6 deg spread. Gm still fell 8 % from 1.62 to 1.98 V at
    ss, -20 C. The cause is that the tail's copies of the replica current
-   (XMQ1 in lwt_bias, XB6 and XMT in the cell) gain 4-5 % per 0.18 V as
-   their V_DS grows. I1 then rises against the replica's, and V_DS with it.
+   (XMQ1 in lwt_bias, XB6 and XMT in the cell) gain about 4 % per 0.18 V
+   as their V_DS grows. I1 then rises against the replica's, and V_DS with
+   it. A cascode on XMQ1 and on its master XMBQ removed a third of that,
+   but it moved I1 by 3 % at every corner, and it was dropped.
 3. **Clamp by a pfet from vcm with its gate at vss (W=8, L=4).** The
    clamp's current flows down the replica's gate string, so the replica's
    V_SG follows the pair's exactly. The pfet leaks at slow_hot, where vcm
@@ -78,8 +80,10 @@ The lag at each locked corner's own cutoff, code 127:
    taken.
 4. **Clamp by an amplifier on a resistor level (vcl 1.19 V at tt).** An
    nfet pair compares vcm with vcl and drives the clamp pfet's gate, which
-   sits at vdd below the clamp, so nothing leaks. The locked corners at
-   1.62 V kept their figures. Filter, code 127, extracted:
+   sits at vdd below the clamp, so nothing leaks. This build also fed the
+   replica's gate string with 7 uA into ten segments, which moved slow_hot
+   to 26.3 MHz and slow_cold's peaking to 1.13 dB; the kept change leaves
+   that string as released. Filter, code 127, extracted:
 
    | | tt | slow_cold | slow_hot | fast_hot |
    |---|---|---|---|---|
@@ -153,6 +157,30 @@ Three faults of the first builds were fixed on the way:
   its diode, and settles in 5.0 us (code 0) and 1.77 us (code 127).
 - Larger multiplier pfets (W=16, L=8) lowered vcl by 25 mV, and the
   string went from 40 to 41 segments to restore the margin at slow_cold.
+
+Over 20 mismatch samples (lwt_bias with lwt_dac7 and its loads, op)
+vcl stays 82 mV above vcm at tt on average (sigma 15 mV, least 54 mV)
+and 64 mV at slow_cold (sigma 16 mV, least 35 mV), and the clamp is off
+in every sample.
+
+At tt the startup bench's decks (plain ngspice, extracted cell) settle in
+5.01 us at code 0 and 1.77 us at code 127 (released bias, same decks:
+5.05 and 1.76 us), and the supply current at code 127 is 5.918 mA against
+5.909 mA.
+
+Where the clamp acts, the crossings (extracted) read as follows, against
+the released bias in parentheses:
+
+| crossing | fc, code 0 | peak, code 127 | core loop, code 127 | CM loop, code 127 | noise |
+|---|---|---|---|---|---|
+| ss, 1.98 V, -20 C, high | 262 kHz (296) | 0.44 dB (3.21) | 49.5 deg (55.0) | 56.0 deg (56.2) | 57.7 (52.6) |
+| ff, 1.98 V, -20 C, low | 364 kHz (413) | 8.8 dB (13.0) | 49.7 deg (56.4) | 53.1 deg (57.8) | 52.0 (47.9) |
+| ss, 1.62 V, -20 C, low | 374 kHz (384) | 21.3 dB (23.0) | 54.4 deg (55.5) | 56.7 deg (57.2) | 54.6 (53.8) |
+
+Noise is in nV/rtHz at 2 MHz. The clamp costs noise wherever it acts,
+because it lowers I1, but it stays under 60 at these crossings. At ss,
+1.62 V, -20 C with passives low the chain's drop is small enough that
+the clamp already takes 25 mV of vcm.
 
 When the clamp acts its loop has 24-33 dB of gain, crosses at
 0.45-1.1 MHz and keeps 63-81 deg of phase margin with up to 4 pF more on
