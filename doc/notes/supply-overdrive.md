@@ -68,8 +68,8 @@ The lag at each locked corner's own cutoff, code 127:
    ss, -20 C. The cause is that the tail's copies of the replica current
    (XMQ1 in lwt_bias, XB6 and XMT in the cell) gain about 4 % per 0.18 V
    as their V_DS grows. I1 then rises against the replica's, and V_DS with
-   it. A cascode on XMQ1 and on its master XMBQ removed a third of that,
-   but it moved I1 by 3 % at every corner, and it was dropped.
+   it. A cascode on XMQ1 and on its master XMBQ removed about a quarter of
+   the fall, but it moved I1 by 3 % at every corner, and it was dropped.
 3. **Clamp by a pfet from vcm with its gate at vss (W=8, L=4).** The
    clamp's current flows down the replica's gate string, so the replica's
    V_SG follows the pair's exactly. The pfet leaks at slow_hot, where vcm
