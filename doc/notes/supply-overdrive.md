@@ -166,7 +166,8 @@ in every sample.
 At tt the startup bench's decks (plain ngspice, extracted cell) settle in
 5.01 us at code 0 and 1.77 us at code 127 (released bias, same decks:
 5.05 and 1.76 us), and the supply current at code 127 is 5.918 mA against
-5.909 mA.
+5.909 mA. Ten mismatch samples at tt, code 127 (`signoff sim` startup
+with `--samples 10`) settle in 1.73-1.81 us with vcm at 1.341-1.346 V.
 
 Where the clamp acts, the crossings (extracted) read as follows, against
 the released bias in parentheses:
