@@ -35,9 +35,9 @@ XMPRC vbp vbp pr vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.
 * triode replica, the cells' I1 reference
 * An amplifier holds one finger of the cells' triode device at a V_SD of
 * n U_T ln 64 (the followers below), with the triode pairs' own V_SG (gate
-* at rg, ten segments above vss); its current sets every cell's triode
-* tail, so the cells' V_DS is proportional to temperature and their Gm/I_t
-* follows the core amplifiers' gm/I.
+* at rgc, equal to rg until the vcm clamp acts); its current sets every
+* cell's triode tail, so the cells' V_DS is proportional to temperature and
+* their Gm/I_t follows the core amplifiers' gm/I.
 XMBR rs rgc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pass device and the current master q
 XMBP rs ro q vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -141,17 +141,6 @@ XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=
 XNB2 pb1 nb1 nbs vss sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XRB1 nbs rb1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRB2 rb1 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
-* start-up, pb1 pulled down until nb1 carries current
-* Without it the multiplier can rest at zero current, vcl at 0 V, and the
-* clamp then holds vcm near 0.84 V (startup bench, tt, code 0). A kick from
-* node k instead loaded k and slowed the code-0 start-up by 1.3 us.
-* pull-up: three long pfets as on k; XSD has XNB1's density, so it sinks
-* about four times their current once the multiplier runs
-XSP1 sp1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSP2 sp2 vss sp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSP3 sg vss sp2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD sg nb1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSS pb1 sg vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB3 vcl pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRL1 vcl rl1 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
@@ -194,6 +183,17 @@ XRL38 rl37 rl38 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL39 rl38 rl39 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL40 rl39 rl40 vss sky130_fd_pr__res_high_po w=1.41 l=74.4
 XRL41 rl40 vss vss sky130_fd_pr__res_high_po w=1.41 l=74.4
+* start-up, pb1 pulled down until nb1 carries current
+* Without it the multiplier can rest at zero current, vcl at 0 V, and the
+* clamp then holds vcm near 0.84 V (startup bench, tt, code 0). A kick from
+* node k instead loaded k and slowed the code-0 start-up by 1.3 us.
+* pull-up: three long pfets as on k; XSD has XNB1's density, so it sinks
+* four or more times their current once the multiplier runs
+XSP1 sp1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSP2 sp2 vss sp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSP3 sg vss sp2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD sg nb1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSS pb1 sg vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * iunit, 20 uA into the DAC's reference
 * four pfet units: the DAC's 16 pF line charges in 0.6-0.7 us [sizing: dac line, iunit]
