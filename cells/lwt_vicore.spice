@@ -43,7 +43,7 @@ XB1 vcas vpb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6
 XB2 vcas vcas vc1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
-* amplifier unit I_u = 0.21 I_t + 0.19 ibias (tt), one 2/2 finger XR
+* amplifier unit I_u = 0.21 I_t + 0.19 ibias (tt), one 3/3 finger XR
 * Every amplifier current is a count of XR's fingers: 12 for each fold, 10
 * for the tail through XDN. Each copy has its own cascode at the fold
 * cascodes' density, so it sits at the folds' V_SD, and each fold carries
@@ -52,10 +52,10 @@ XB9 vc1 vc1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.
 * slow_cold, where the noise row is tightest.
 XB10 vpf vbn vss vss sky130_fd_pr__nfet_01v8 W=4.3 L=2 nf=1 ad=1.25 as=1.25 pd=9.2 ps=9.2
 XB10F vpf ibias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.4 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XR vf1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XR vf1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XRC vpf vcp vf1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.5 as=0.5 pd=4 ps=4
 * tail line vtn: one finger of XR into one finger of the tails
-XRT vt1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRT vt1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XRTC vtn vcp vt1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.5 as=0.5 pd=4 ps=4
 XDN vtn vtn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
@@ -74,7 +74,7 @@ XB4B vcp vcp vp1 vdd sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1 ad=0.5 as=0.5 pd=
 * against 7 I_u), so the mirror's V_DS is the drop of XB8A (W/L a thirtieth)
 * and follows the mirror current over the code: V_DS(sat) + 90 mV or more
 * at both end codes and every corner. A fixed diode left 2 mV at full code.
-XB7 vcn vpf vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XB7 vcn vpf vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XB8A vn1 vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=11 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XB8B vcn vcn vn1 vss sky130_fd_pr__nfet_01v8 W=0.71 L=0.5 nf=1 ad=0.21 as=0.21 pd=2 ps=2
 
@@ -91,9 +91,12 @@ XI1 f1 vp ts vss sky130_fd_pr__nfet_01v8 W=72 L=1 nf=6 ad=10 as=14 pd=74 ps=98
 XI2 f2 vm ts vss sky130_fd_pr__nfet_01v8 W=72 L=1 nf=6 ad=10 as=14 pd=74 ps=98
 * fold sources 12 I_u, twelve fingers of XR: 1.2 times the whole tail
 * A side then keeps its cascode current when a large input steers the
-* whole tail into it. W/L 1 a finger for a low gm/I.
-XS1 f1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12 ad=3.5 as=4.1 pd=28 ps=33
-XS2 f2 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12 ad=3.5 as=4.1 pd=28 ps=33
+* whole tail into it. W/L 1 a finger for a low gm/I. L = 3 for area: at
+* 2/2 fingers each fold source gave 0.79 mV of the cell's offset at code 0
+* (0.52 mV now), and 4/4 cost the core loop 1.7 deg more than 3/3 (slow_cold,
+* full code, differential).
+XS1 f1 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 nf=12 ad=5.25 as=6.15 pd=39.5 ps=47
+XS2 f2 vpf vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=3 nf=12 ad=5.25 as=6.15 pd=39.5 ps=47
 * pfet cascodes, 7 I_u
 XN1 od vcp f1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 XN2 out vcp f2 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25

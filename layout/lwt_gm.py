@@ -52,7 +52,7 @@ def amplifier_rows(k, vp, vm, out):
 
     # fold sources, three islands of A B B A A B B A (each within reach of a
     # tap), and cascodes
-    folds = [Island(2, 2, [f1, "vdd", f2, "vdd"] * 2 + [f1], ["vpf"] * 8) for _ in range(3)]
+    folds = [Island(3, 3, [f1, "vdd", f2, "vdd"] * 2 + [f1], ["vpf"] * 8) for _ in range(3)]
     prow = Row("pfet", folds + [
         Island(12, 0.5, [od, f1], ["vcp"]),
         Island(12, 0.5, [f2, out], ["vcp"]),
@@ -74,15 +74,18 @@ def rows():
         Island(10, 1, ["outp", "tb", "d2", "tb", "outn"], ["cmsn", "vcm", "vcm", "cmsn"]),
     ], up=["cmsp", "cmsn", "vcm", "itune", "outp", "outn", "d2"], body="vss")
 
-    # CMFB-driven output sources and D2 (lvt)
-    outputs = ["outp", "vdd", "outn", "vdd", "outp", "vdd", "outn", "vdd", "outp"]
+    # CMFB-driven output sources and D2 (lvt), in two islands of A B B A so
+    # that no diffusion lies 15 um from a tap
+    outputs = ["outp", "vdd", "outn", "vdd", "outp"]
     driven = Row("pfet_lvt", [
-        Island(18.85, 2, outputs, ["d2"] * 8),
-        Island(21.2, 2, ["vdd", "d2"], ["d2"]),
+        Island(23, 4, outputs, ["d2"] * 4),
+        Island(23, 4, outputs, ["d2"] * 4),
+        Island(21.2, 4, ["d2", "vdd", "d2"], ["d2"] * 2),
     ], up=["outp", "outn", "d2"], body="vdd")
 
     # fixed output sources
-    fixed = Row("pfet", [Island(26, 2, outputs[:5], ["vbp"] * 4)], up=["outp", "outn", "vbp"], body="vdd")
+    fixed = Row("pfet", [Island(32.25, 3, outputs, ["vbp"] * 4) for _ in range(2)],
+                up=["outp", "outn", "vbp"], body="vdd")
 
     # nfet bias lines
     nbias = Row("nfet", [
@@ -102,11 +105,11 @@ def rows():
         Island(10, 1, ["vpb", "vdd", "vcas"], ["vpb"] * 2),
         Island(0.5, 3, ["vdd", "vp1"], ["vcp"]),
         Island(1.71, 0.5, ["vp1", "vcp"], ["vcp"]),
-        Island(2, 2, ["vf1", "vdd", "vt1"], ["vpf"] * 2),
-        Island(2, 2, ["vdd", "vcn"], ["vpf"]),
+        Island(3, 3, ["vf1", "vdd", "vt1"], ["vpf"] * 2),
+        Island(3, 3, ["vdd", "vcn"], ["vpf"]),
         Island(1.71, 0.5, ["vf1", "vpf"], ["vcp"]),
         Island(1.71, 0.5, ["vt1", "vtn"], ["vcp"]),
-        Island(13.6, 2, ["vdd", "vbp"], ["vbp"]),
+        Island(20.4, 3, ["vdd", "vbp"], ["vbp"]),
     ], up=["vpb", "vcas", "vcn", "vp1", "vcp", "vpf", "vtn", "vbp"], body="vdd")
 
     # quad tail and the I_t lines
