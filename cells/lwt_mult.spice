@@ -28,9 +28,8 @@ XMT s2 itune vss vss sky130_fd_pr__nfet_01v8 W=229 L=0.5 nf=8 ad=28 as=33 pd=215
 * itune diode, (code+1) x 0.1 uA
 XDT itune itune vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
 * pfet line vbp, strong inversion (W/L 6.8) for quiet output sources
-* L = 3 as the fixed sources, so that their 6.3 x copy holds
 XNL vbp itune vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.5 as=3.5 pd=25 ps=25
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20.4 L=3 nf=1 ad=5.9 as=5.9 pd=42 ps=42
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.6 L=2 nf=1 ad=3.9 as=3.9 pd=28 ps=28
 
 * gate capacitors, 3.9 pF MIM each (ngspice ac, tt)
 * They set the core loop's crossover, and as MIM they follow the node

@@ -78,14 +78,13 @@ def rows():
     # that no diffusion lies 15 um from a tap
     outputs = ["outp", "vdd", "outn", "vdd", "outp"]
     driven = Row("pfet_lvt", [
-        Island(23, 4, outputs, ["d2"] * 4),
-        Island(23, 4, outputs, ["d2"] * 4),
-        Island(21.2, 4, ["d2", "vdd", "d2"], ["d2"] * 2),
+        Island(28.25, 3, outputs, ["d2"] * 4),
+        Island(28.25, 3, outputs, ["d2"] * 4),
+        Island(15.9, 3, ["d2", "vdd", "d2"], ["d2"] * 2),
     ], up=["outp", "outn", "d2"], body="vdd")
 
     # fixed output sources
-    fixed = Row("pfet", [Island(32.25, 3, outputs, ["vbp"] * 4) for _ in range(2)],
-                up=["outp", "outn", "vbp"], body="vdd")
+    fixed = Row("pfet", [Island(26, 2, outputs, ["vbp"] * 4)], up=["outp", "outn", "vbp"], body="vdd")
 
     # nfet bias lines
     nbias = Row("nfet", [
@@ -109,7 +108,7 @@ def rows():
         Island(3, 3, ["vdd", "vcn"], ["vpf"]),
         Island(1.71, 0.5, ["vf1", "vpf"], ["vcp"]),
         Island(1.71, 0.5, ["vt1", "vtn"], ["vcp"]),
-        Island(20.4, 3, ["vdd", "vbp"], ["vbp"]),
+        Island(13.6, 2, ["vdd", "vbp"], ["vbp"]),
     ], up=["vpb", "vcas", "vcn", "vp1", "vcp", "vpf", "vtn", "vbp"], body="vdd")
 
     # quad tail and the I_t lines

@@ -856,7 +856,7 @@ def main(argv=None):
     parser.add_argument("candidates", nargs="+", help="candidate.toml files")
     parser.add_argument("--out", default=str(ROOT / "build" / "cell_budget"))
     args = parser.parse_args(argv)
-    out_dir = Path(args.out)
+    out_dir = Path(args.out).resolve()
     status = 0
     for path in args.candidates:
         try:
