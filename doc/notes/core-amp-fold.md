@@ -44,8 +44,9 @@ the first attempt below.
 ## Fix
 
 Every amplifier current is now a count of fingers of one unit device XR
-(pfet, 2/2 um), which carries I_u = 0.21 I_t + 0.19 ibias (tt) from two
-nfet sinks on the itune and ibias diodes:
+(pfet, 2/2 um here, 3/3 um since doc/notes/offset-code0.md), which
+carries I_u = 0.21 I_t + 0.19 ibias (tt) from two nfet sinks on the itune
+and ibias diodes:
 
 | device | fingers of XR | current |
 |---|---|---|
