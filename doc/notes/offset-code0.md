@@ -88,8 +88,33 @@ The 4/4 folds cost the core loop's differential margin 1.7 deg more than
 3/3 (slow_cold, full code, cell budget), against the core_loop row's 45.8
 deg at slow_hot, so 3/3 was kept. A driven pair at L = 4 (603 um2) with
 3.55 times D2 cost the schematic's common-mode loop 6-7 deg at node 2,
-code 127, against L = 3. At code 0 the quad, at 1.00 mV a device, is now
-the largest share.
+code 127, against L = 3. At code 0 the driven pair (1.03 mV a device) and
+the quad (1.00 mV) are now the largest shares.
+
+## Result
+
+The extracted filter (`signoff sim signoff/filter.toml BENCH`, the drawn
+lwt_gm in all eight places, lwt_bias and lwt_dac7 schematic) against the
+release. The release's offset and start-up figures are from its signoff
+run, and its common-mode margins from the same bench run here on its
+drawing.
+
+| figure | corner | this release | last release |
+|---|---|---|---|
+| offset sigma, 30 samples, code 0 / 127 (mV) | tt | 4.71 / 3.71 | 5.51 / 3.88 |
+| common-mode loop margin, worst node, code 0 (deg) | tt, slow_cold, slow_hot, fast_hot | 47.6, 48.4, 47.2, 46.6 | 51.4, 53.7, 52.3, 50.9 |
+| common-mode loop margin, worst node, code 127 (deg) | tt, slow_cold, slow_hot, fast_hot | 51.9, 48.2, 53.9, 58.3 | 57.0, 55.2, 54.3, 61.7 |
+| fc at code 127 (MHz) | tt, slow_hot | 36.4, 26.9 | 36.8, 26.9 |
+| peaking at code 127 (dB) | tt | 4.25 | 4.15 |
+| start-up settling, code 0 (us) | tt, slow_cold, slow_hot, fast_hot | 7.2, 11.4, 6.2, 4.4 | 5.1, 9.1, 3.7, 2.6 |
+
+All 30 samples gave a value at both codes. The offset row is met with
+0.29 mV to spare at code 0, which is less than the spread of a 30-sample
+sigma (about 13 %). The common-mode loop's worst margin fell from 50.9 to
+46.6 deg (node 1, code 0, fast_hot): the driven pair's gates at L = 3 load
+D2 2.25 times more, and at code 0 D2's pole sits near the loop's
+crossover. The start-up is about 2 us slower at code 0 for the same
+reason.
 
 ## Drawing
 
