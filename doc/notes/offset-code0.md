@@ -107,6 +107,12 @@ drawing.
 | fc at code 127 (MHz) | tt, slow_hot | 36.4, 26.9 | 36.8, 26.9 |
 | peaking at code 127 (dB) | tt | 4.25 | 4.15 |
 | start-up settling, code 0 (us) | tt, slow_cold, slow_hot, fast_hot | 7.2, 11.4, 6.2, 4.4 | 5.1, 9.1, 3.7, 2.6 |
+| start-up settling, code 127 (us) | tt | 2.1 | 1.8 |
+| supply current, code 127 (mA) | tt | 5.91 | 5.91 |
+| noise at 2 MHz, code 127 (nV/rtHz) | tt, slow_cold, slow_hot, fast_hot | 59.1, 60.3, 78.4, 65.0 | 59.5, 60.6, 78.9, 65.7 |
+| IM3, code 127 (dBc) | tt, slow_cold | -38.3, -33.5 | -38.0, -33.0 |
+| peaking at code 127 (dB) | slow_cold, fast_hot | 1.85, 3.31 | 1.35, 3.26 |
+| core loop margin, worst code (deg, schematic blocks) | tt, slow_cold, slow_hot, fast_hot | 52.3, 50.2, 45.6, 53.9 | 52.5, 50.6, 45.8, 54.2 |
 
 All 30 samples gave a value at both codes. The offset row is met with
 0.29 mV to spare at code 0, which is less than the spread of a 30-sample
@@ -114,7 +120,10 @@ sigma (about 13 %). The common-mode loop's worst margin fell from 50.9 to
 46.6 deg (node 1, code 0, fast_hot): the driven pair's gates at L = 3 load
 D2 2.25 times more, and at code 0 D2's pole sits near the loop's
 crossover. The start-up is about 2 us slower at code 0 for the same
-reason.
+reason. The peaking at full code grew by up to 0.5 dB (slow_cold), and
+the rows that were missed before (noise, IM3 at slow_cold, peaking) are
+still missed. `signoff run signoff/gm_cell.toml` passes (DRC, LVS, pex and
+cm_loop, 46.6 deg).
 
 ## Drawing
 
