@@ -1,0 +1,94 @@
+# The state left by a blocker at tt
+
+After the 0.25 V, 5 MHz burst of the overload bench, the filter at tt
+(code 127, extracted lwt_gm in all eight places) stays in a state with a
+753 mV residue until the next burst. This note records what that state is
+and what was tried against it.
+
+## The state is a limit cycle
+
+The first reading of the state was a DC equilibrium with the outputs 0.36 V
+either side of vcm. It is not. A copy of the overload run (`signoff sim
+signoff/filter.toml overload --corner tt --samples 0`, residue 752.68 mV,
+run folder /work/runs/latch/base) was run with plain ngspice up to 4.8 us,
+with the nodes of all eight cells saved. After the burst the ladder
+oscillates at 13.2 MHz with no sign of decay:
+
+| node | differential swing, 3.6-4.6 us |
+|---|---|
+| node 1 (n1p - n1n) | 1.24 V peak to peak |
+| node 2 (n2p - n2n) | 1.73 V peak to peak |
+| node 3 (outp - outn) | 1.47 V peak to peak |
+
+The residue window samples this oscillation, and its 0.36 V a side is the
+amplitude of the output swing. The common mode of every node stays within
+0.14 V of vcm, and the CMFB sense tails (ta, tb) and the bias lines of
+every cell (vtn, vcp, vcn, vpf, vbp, vcas) stay at their rest values, so
+no bias or CMFB loop takes part. The two input cells (Gin1, Gin2) are at
+rest. The six cells of the ladder's loops (Gs, G21, G12, G32, G23, GL) all
+take part in the same way.
+
+## Mechanism: the core loops wind up and slew
+
+In every ladder cell the input swing (1.2-1.7 V peak to peak) is far beyond
+the core's linear range, which is the triode pair's V_DS of about 0.16 V.
+When an input rises above the triode tail node t (1.45-1.48 V), its side of
+the triode pair carries no current, the X node cannot follow, and the core
+amplifier has a persistent error of 0.34-0.47 V. Its input pair is then
+switched fully (the amplifier tail node ts swings 0.30-0.91 V), and it
+drives its quad gate as far as its output stage allows: down to 0.78 V,
+where the nfet mirror cascode XQ2 leaves saturation, against 0.94 V at
+rest, and up to 1.01 V on the other side.
+
+When the input turns, each gate has to come back across this whole range
+at the amplifier's full tail current. In cell GL the gate difference g1 - g2
+ramps from -0.245 V to +0.241 V in 36 ns (13.5 V/us), a straight line over
+half of each period, while the output current of the cell follows the gate
+difference. The cell therefore acts as a slewing integrator during the
+oscillation, with a lag of close to 90 deg on top of its small-signal lag,
+and the ladder, which already peaks 4.15 dB at tt, sustains the cycle.
+
+The slew rate is the amplifier tail current over the gate node capacitance
+(39 uA against the 3.9 pF gate MIM, the quad gates and the 1.3 pF
+feed-forward MIM), and the time lost is the gate excursion times that
+capacitance over the tail current. This is why the state appears from a
+43 um gate MIM (doc/notes/butterworth-ladder.md, section "Overload at tt
+against the gate MIM"): a larger gate MIM is a slower slew for the same
+excursion. Review finding N8 (a 17.5 MHz oscillation of some mismatch
+samples started from rest) is likely a state of the same kind, but it was
+not rerun here.
+
+## Attempts
+
+Each attempt below is a plain ngspice run of a copy of the tt overload run
+(extracted lwt_gm, code 127) with the extracted cell edited, stopped at
+5 us, so that only the residue after the first burst (window 3.6-4.6 us)
+is read. The ac figures come from copies of `signoff sim
+signoff/filter.toml ac --at code=127` runs edited the same way. Run
+folders are under /work/runs/latch/exp.
+
+| attempt | residue after burst 1, tt | fc at code 127, slow_hot | peaking at code 127, tt | run |
+|---|---|---|---|---|
+| released cell | 752.68 mV (signoff sim) | 26.9 MHz (signoff sim) | 4.15 dB (signoff sim) | base, ac_base_sh, ac_base_tt |
+| ideal clamps holding each quad gate within 60 mV of its rest level (0.936 V) | 0.00001 mV | | | e1_clamp06 |
+| ideal clamp holding each quad gate above 0.856 V (80 mV below rest) | 0.00001 mV | | | e2_floor08 |
+| ideal clamp holding each quad gate above 0.816 V (120 mV below rest) | 0.00001 mV | | | e4_floor12 |
+| nfet mirror cascodes XQ1, XQ2 as nfet_01v8_lvt | 749 mV | | | e3_xq_lvt |
+| feed-forward MIM 25.5 to 26.5 um | 0.0001 mV | 18.3 MHz (11.3 dB at 2 fc) | | e5_cf265, ac_slow_hot_cf265 |
+
+The ideal clamps are behavioural current sources (5 mA/V beyond the
+clamp level) added to the extracted cell, not a circuit. They show that
+the cycle needs the gate excursion: holding the gates above a level
+120 mV under rest, which still leaves the linear range its swing, is
+enough to remove it. The lvt cascodes do not raise the excursion's lower
+end, because the ramp is not stopped by the output stage. It turns at each
+reversal of the input, and its length is set by the cycle itself.
+
+A larger feed-forward MIM lets the input move the quad gates directly and
+removes the cycle, but the same lag that the cycle feeds on holds the
+slow_hot response up. The slow_hot response of the released filter droops
+early (-1.0 dB at 14 MHz) and holds a shelf at -2.2 to -2.8 dB from 20 to
+26 MHz, which is where its 26.9 MHz cutoff comes from. With 26.5 um the
+shelf falls to -3.4 to -4.2 dB and the cutoff to 18.3 MHz. Any change that
+takes lag out of the cell (a larger feed-forward MIM, a smaller gate MIM)
+trades the tt overload row against fc_full at slow_hot in this way.
