@@ -43,20 +43,24 @@ rest, and up to 1.01 V on the other side.
 When the input turns, each gate has to come back across this whole range
 at the amplifier's full tail current. In cell GL the gate difference g1 - g2
 ramps from -0.245 V to +0.241 V in 36 ns (13.5 V/us), a straight line over
-half of each period, while the output current of the cell follows the gate
-difference. The cell therefore acts as a slewing integrator during the
-oscillation, with a lag of close to 90 deg on top of its small-signal lag,
-and the ladder, which already peaks 4.15 dB at tt, sustains the cycle.
+half of each period, and the output current of the cell changes sign only
+when that ramp crosses zero. Nothing bounds the ramp but the next reversal
+of the input, so its zero crossing comes about a quarter period after the
+input's, whatever the tail current: the cell acts as a slewing integrator
+with close to 90 deg of extra lag, and the ladder, which already peaks
+4.15 dB at tt, sustains the cycle. This is the windup of the core loop's
+integrator while the loop is open.
 
-The slew rate is the amplifier tail current over the gate node capacitance
-(39 uA against the 3.9 pF gate MIM, the quad gates and the 1.3 pF
-feed-forward MIM), and the time lost is the gate excursion times that
-capacitance over the tail current. This is why the state appears from a
-43 um gate MIM (doc/notes/butterworth-ladder.md, section "Overload at tt
-against the gate MIM"): a larger gate MIM is a slower slew for the same
-excursion. Review finding N8 (a 17.5 MHz oscillation of some mismatch
-samples started from rest) is likely a state of the same kind, but it was
-not rerun here.
+Two things shorten that delay: a bound on the gate excursion (the ramp then
+reaches the bound early and waits there, and crosses zero soon after the
+input turns) and a larger share of the gate capacitance on the
+feed-forward MIM, through which the input moves the gate at once. A
+smaller gate MIM raises that share, which is why the state disappears
+below 43 um (doc/notes/butterworth-ladder.md, section "Overload at tt
+against the gate MIM"). More tail current does not help (see below),
+because the ramp still runs until the input turns. Review finding N8 (a
+17.5 MHz oscillation of some mismatch samples started from rest) is likely
+a state of the same kind, but it was not rerun here.
 
 ## Attempts
 
@@ -74,7 +78,10 @@ folders are under /work/runs/latch/exp.
 | ideal clamp holding each quad gate above 0.856 V (80 mV below rest) | 0.00001 mV | | | e2_floor08 |
 | ideal clamp holding each quad gate above 0.816 V (120 mV below rest) | 0.00001 mV | | | e4_floor12 |
 | nfet mirror cascodes XQ1, XQ2 as nfet_01v8_lvt | 749 mV | | | e3_xq_lvt |
-| feed-forward MIM 25.5 to 26.5 um | 0.0001 mV | 18.3 MHz (11.3 dB at 2 fc) | | e5_cf265, ac_slow_hot_cf265 |
+| feed-forward MIM 25.5 to 26.5 um | 0.0001 mV | 18.3 MHz (11.3 dB at 2 fc) | 2.32 dB | e5_cf265, ac_slow_hot_cf265, ac_tt_cf265 |
+| feed-forward MIM 25.5 to 26 um | 0.00002 mV | 20.7 MHz (17.8 dB at 2 fc) | | e7_cf26, ac_slow_hot_cf26 |
+| amplifier tails and folds 1.2 times larger (fold still 1.2 times the tail) | 840 mV | | | e6_tail120 |
+| transistor clamp on each quad gate (below) | 0.00001 mV | 20.9 MHz (19.1 dB at 2 fc) | | e8_clamp_mos, ac_slow_hot_clamp |
 
 The ideal clamps are behavioural current sources (5 mA/V beyond the
 clamp level) added to the extracted cell, not a circuit. They show that
@@ -92,3 +99,21 @@ early (-1.0 dB at 14 MHz) and holds a shelf at -2.2 to -2.8 dB from 20 to
 shelf falls to -3.4 to -4.2 dB and the cutoff to 18.3 MHz. Any change that
 takes lag out of the cell (a larger feed-forward MIM, a smaller gate MIM)
 trades the tt overload row against fc_full at slow_hot in this way.
+
+The larger amplifier (tail and folds scaled by 1.2 in the extraction, 6.15
+mA of supply at tt against 5.91 mA) keeps the cycle with a larger residue,
+as the windup picture predicts: a faster ramp still runs until the input
+turns.
+
+The transistor clamp was tried to see whether the ideal clamp can be built
+without touching the small-signal cell. Each cell got five devices: an
+nfet diode at one twelfth of the quad's current density on the quad's
+common source s1 (so its gate sits about 80 mV under the quad gates' rest
+level at every corner), a second nfet diode above it, both fed with 1 uA
+from a pfet on vpb, and one nfet follower (W/L 40) from vdd to each quad
+gate with its gate on the top of that stack. It removes the cycle at tt,
+but as sized it draws 14 uA a cell (6.02 mA of supply at tt, against the
+6 mA row) and it loads the quad gates enough at slow_hot to take the
+cutoff from 26.9 to 20.9 MHz. It was not drawn. A clamp of this kind, with
+its followers further off at rest, is the change that would remove the
+cycle without trading the cutoff at slow_hot.
