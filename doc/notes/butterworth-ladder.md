@@ -138,3 +138,7 @@ From 43 um the filter has a second, latched state (the outputs 0.36 V
 either side of vcm) that a burst can set and the next burst can clear.
 At 42 um and below slow_hot misses fc_full (19.1 MHz), so the gate MIM
 cannot close both; the second state is what is left to find.
+
+The second state turned out to be a 13 MHz limit cycle of the core loops,
+not an equilibrium. It was removed with the feed-forward MIM instead of
+the gate MIM (doc/notes/overload-latch.md).

@@ -1,6 +1,6 @@
 # The state left by a blocker at tt
 
-After the 0.25 V, 5 MHz burst of the overload bench, the filter at tt
+In the released cell, after the 0.25 V, 5 MHz burst of the overload bench, the filter at tt
 (code 127, extracted lwt_gm in all eight places) stays in a state with a
 753 mV residue until the next burst. This note records what that state is
 and what was tried against it.
@@ -117,3 +117,41 @@ but as sized it draws 14 uA a cell (6.02 mA of supply at tt, against the
 cutoff from 26.9 to 20.9 MHz. It was not drawn. A clamp of this kind, with
 its followers further off at rest, is the change that would remove the
 cycle without trading the cutoff at slow_hot.
+
+## Fix
+
+The feed-forward MIMs XCF1 and XCF2 of lwt_gm went from 25.5 um to 26 um
+(1.32 to 1.37 pF), and the drawing follows. This is the smallest step of
+the feed-forward MIM that removed the cycle in the attempts above, and it
+keeps the slow_hot cutoff above 20 MHz. The filter figures below are from
+the drawn cell, extracted in all eight places (lwt_bias, lwt_dac7 and the
+ladder's capacitors schematic), code 127, with the released cell's figures
+in parentheses:
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| overload residue, worst of three bursts, mV | 0.0000257 (752.68) | | 0.00021 (0.0002) | |
+| fc, MHz | 36.3 (36.8) | 35.8 (36.1) | 21.0 (26.9) | 36.6 (37.3) |
+| gain at 2 fc below dc, dB | 38.6 (39.9) | 39.4 (40.5) | 18.8 (32.2) | 38.9 (40.5) |
+| peaking, dB | 3.20 (4.15) | 0.44 (1.35) | 0 (0) | 2.53 (3.26) |
+
+The runs are `signoff sim signoff/filter.toml overload --corner tt
+--samples 0` (/work/runs/latch/cf26_ov_tt), the same at slow_hot
+(/work/runs/latch/cf26_ov_sh), and `signoff sim signoff/filter.toml ac
+--corner tt,slow_cold,slow_hot,fast_hot --at code=127`
+(/work/runs/latch/cf26_ac). The released figures are from
+/work/runs/latch/base, /work/runs/latch/ac_base_sh and the README's table.
+At slow_hot signoff reports the overload row as not measured, because the
+residue is so small that it doubts the unit; the figure is printed by the
+bench.
+
+`signoff run signoff/gm_cell.toml` on the new drawing ends in SIGNOFF PASS
+(DRC, LVS, extraction, cm_loop_pm 51.1 deg at its worst corner, the
+planted LVS fault caught).
+
+The price is the slow_hot cutoff: 21.0 MHz meets the 20 MHz row but no
+longer the 25 MHz stretch row, and the slow_hot response loses its shelf
+(18.8 dB at twice the cutoff). The peaking at tt, slow_cold and fast_hot
+falls. `make pin-caps` on the new drawing asks for a node 2 MIM of 49.6 um
+instead of 49.2 um (the cell's input pin is 1.21 pF), which was not
+changed.
