@@ -155,3 +155,31 @@ longer the 25 MHz stretch row, and the slow_hot response loses its shelf
 falls. `make pin-caps` on the new drawing asks for a node 2 MIM of 49.6 um
 instead of 49.2 um (the cell's input pin is 1.21 pF), which was not
 changed.
+
+## Mismatch
+
+The feed-forward MIM does not remove the cycle from the mismatch samples.
+`signoff sim signoff/filter.toml overload --corner tt --samples 10 -j 2`
+on the new drawing (/work/runs/latch/cf26_ov_mc) still misses overload_mc:
+8 of 10 samples over 1 mV, worst 815 mV (sample 8), against 8 of 10 and
+834 mV for the released cell. Samples 4 and 6 stay in the cycle after all
+three bursts. The 26 um step only just moves the nominal cell out of the
+cycle, and 26.5 um, which gives more margin, takes the slow_hot cutoff
+below 20 MHz.
+
+A bound on the gate excursion does not depend on that margin. The ideal
+clamp that holds each quad gate above 0.816 V (120 mV below rest), added to
+the extracted cell of samples 6 and 8 of that run, leaves residues of
+0.0023 mV and 0.0009 mV after the worst burst (runs mc6_floor12 and
+mc8_floor12 under /work/runs/latch/exp, full 12.9 us bench, same seeds).
+The robust fix is therefore a clamp on the quad gates that is off at rest,
+as an anti-windup for the core loop, and not the feed-forward MIM.
+
+A single device cannot be that clamp. To leave the core amplifier its gain
+(its output resistance is several megohms), the clamp must carry well under
+0.1 uA at rest, and it must carry a good part of the 39 uA tail 120 mV
+lower. That is more than two decades in 120 mV, steeper than any MOS in
+weak inversion (about 85 mV a decade here), which is why the five-device
+clamp above loaded the gates. It needs gain: for example a comparator on
+each gate against a replica of the gate's rest level (a quad device at a
+lower density on s1), which switches a current source into the gate.
