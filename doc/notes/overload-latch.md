@@ -130,20 +130,34 @@ in parentheses:
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| overload residue, worst of three bursts, mV | 0.0000257 (752.68) | | 0.00021 (0.0002) | |
+| overload residue, worst of three bursts, mV | 0.0000257 (752.68) | 0.00024 (0.0002) | 0.00021 (0.0002) | 0.00012 (0.00003) |
 | fc, MHz | 36.3 (36.8) | 35.8 (36.1) | 21.0 (26.9) | 36.6 (37.3) |
 | gain at 2 fc below dc, dB | 38.6 (39.9) | 39.4 (40.5) | 18.8 (32.2) | 38.9 (40.5) |
 | peaking, dB | 3.20 (4.15) | 0.44 (1.35) | 0 (0) | 2.53 (3.26) |
 
 The runs are `signoff sim signoff/filter.toml overload --corner tt
 --samples 0` (/work/runs/latch/cf26_ov_tt), the same at slow_hot
-(/work/runs/latch/cf26_ov_sh), and `signoff sim signoff/filter.toml ac
+(/work/runs/latch/cf26_ov_sh) and at slow_cold and fast_hot
+(/work/runs/latch/cf26_ov_other), and `signoff sim signoff/filter.toml ac
 --corner tt,slow_cold,slow_hot,fast_hot --at code=127`
 (/work/runs/latch/cf26_ac). The released figures are from
 /work/runs/latch/base, /work/runs/latch/ac_base_sh and the README's table.
 At slow_hot signoff reports the overload row as not measured, because the
 residue is so small that it doubts the unit; the figure is printed by the
 bench.
+
+Other rows on the new drawing (extracted, signoff sim at the four corners,
+run folders cf26_ac0, cf26_core, cf26_im3 and cf26_noise under
+/work/runs/latch) moved little from the released figures:
+
+| row | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| fc at code 0, kHz | 281 (286) | 252 (256) | 186 (189) | 281 (285) |
+| gain at 2 fc below dc, code 0, dB | 18.3 (18.3) | 18.0 (18.0) | 17.7 (17.7) | 18.4 (18.4) |
+| peaking at code 0, dB | 0.07 (0.07) | 0.04 (0.04) | 0.02 (0.02) | 0.07 (0.07) |
+| core loop margin, worst code, deg (schematic blocks) | 52.5 (52.5) | 50.6 (50.6) | 45.8 (45.8) | 54.2 (54.2) |
+| IM3, dBc | -38.0 (-38.0) | -32.8 (-33.0) | -35.6 (-35.7) | -46.2 (-46.3) |
+| noise at 2 MHz, nV/rtHz | 59.5 (59.5) | 60.6 (60.6) | 78.9 (78.9) | 65.7 (65.7) |
 
 `signoff run signoff/gm_cell.toml` on the new drawing ends in SIGNOFF PASS
 (DRC, LVS, extraction, cm_loop_pm 51.1 deg at its worst corner, the
