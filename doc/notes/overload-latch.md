@@ -82,6 +82,7 @@ folders are under /work/runs/latch/exp.
 | feed-forward MIM 25.5 to 26 um | 0.00002 mV | 20.7 MHz (17.8 dB at 2 fc) | | e7_cf26, ac_slow_hot_cf26 |
 | amplifier tails and folds 1.2 times larger (fold still 1.2 times the tail) | 840 mV | | | e6_tail120 |
 | transistor clamp on each quad gate (below) | 0.00001 mV | 20.9 MHz (19.1 dB at 2 fc) | | e8_clamp_mos, ac_slow_hot_clamp |
+| comparator clamp on each quad gate (below) | 752.2 mV | 26.6 MHz (31.6 dB at 2 fc) | | e9_active, e9b_active, ac_slow_hot_active |
 
 The ideal clamps are behavioural current sources (5 mA/V beyond the
 clamp level) added to the extracted cell, not a circuit. They show that
@@ -195,5 +196,23 @@ A single device cannot be that clamp. To leave the core amplifier its gain
 lower. That is more than two decades in 120 mV, steeper than any MOS in
 weak inversion (about 85 mV a decade here), which is why the five-device
 clamp above loaded the gates. It needs gain: for example a comparator on
-each gate against a replica of the gate's rest level (a quad device at a
-lower density on s1), which switches a current source into the gate.
+each gate against a replica of the gate's rest level, which switches a
+current source into the gate.
+
+One such clamp was tried on the released cell (run e9_active). Each cell
+got a reference diode at a nineteenth of the quad's current density on s1
+(113 mV under the gates' rest level at slow_hot), fed with 1 uA from vpb,
+and on each gate an nfet pair (the gate against the reference) on a tail
+of one I_u from vtn, a 2 uA pfet load on vpb and a pfet injector (W/L 40)
+from vdd to the gate, switched by the pair. It stays off at rest (its
+injector gate 13 mV under vdd at slow_hot), draws 83 uA for the eight
+cells (5.99 mA of supply at tt) and leaves the slow_hot cutoff at 26.6 MHz,
+but it does not remove the cycle (752.2 mV). The saved waveforms
+(e9b_active) show two faults. The reference sits on s1, which follows the
+gates' common mode in the cycle (0.74-0.93 V), so it moves with the gate
+it should hold. And the pair's 1.7 uA of net current slews the injector's
+gate too slowly: 100 mV below the reference, the injector gate has come
+down only to 1.59 V within the 38 ns half period. A working clamp needs a
+reference of its own (a replica of M17 and a quad device, away from the
+signal) and a faster comparator, whose current the supply row (5.91 mA of
+6 mA at tt) barely leaves room for. It was not built further.
