@@ -1,8 +1,8 @@
 # The state left by a blocker at tt
 
-In the released cell, after the 0.25 V, 5 MHz burst of the overload bench, the filter at tt
-(code 127, extracted lwt_gm in all eight places) stays in a state with a
-753 mV residue until the next burst. This note records what that state is
+In the released cell, after the 0.25 V, 5 MHz burst of the overload
+bench, the filter at tt (code 127, extracted lwt_gm in all eight places)
+stays in a state with a 753 mV residue until the next burst. This note records what that state is
 and what was tried against it.
 
 ## The state is a limit cycle
@@ -36,9 +36,8 @@ When an input rises above the triode tail node t (1.45-1.48 V), its side of
 the triode pair carries no current, the X node cannot follow, and the core
 amplifier has a persistent error of 0.34-0.47 V. Its input pair is then
 switched fully (the amplifier tail node ts swings 0.30-0.91 V), and it
-drives its quad gate as far as its output stage allows: down to 0.78 V,
-where the nfet mirror cascode XQ2 leaves saturation, against 0.94 V at
-rest, and up to 1.01 V on the other side.
+drives its quad gate down to 0.78 V against 0.94 V at rest, and up to
+1.01 V on the other side.
 
 When the input turns, each gate has to come back across this whole range
 at the amplifier's full tail current. In cell GL the gate difference g1 - g2
@@ -83,6 +82,8 @@ folders are under /work/runs/latch/exp.
 | amplifier tails and folds 1.2 times larger (fold still 1.2 times the tail) | 840 mV | | | e6_tail120 |
 | transistor clamp on each quad gate (below) | 0.00001 mV | 20.9 MHz (19.1 dB at 2 fc) | | e8_clamp_mos, ac_slow_hot_clamp |
 | comparator clamp on each quad gate (below) | 752.2 mV | 26.6 MHz (31.6 dB at 2 fc) | | e9_active, e9b_active, ac_slow_hot_active |
+| comparator clamp, ideal 0.826 V reference, tail 5 I_u, load 10 uA (below) | 0.00002 mV | 26.6 MHz (31.6 dB at 2 fc) | | e10_active_fixedref, ac_slow_hot_active2 |
+| the same with tail 2 I_u and load 4 uA | 0.00001 mV | | | e11_active_small |
 
 The ideal clamps are behavioural current sources (5 mA/V beyond the
 clamp level) added to the extracted cell, not a circuit. They show that
@@ -108,23 +109,22 @@ turns.
 
 The transistor clamp was tried to see whether the ideal clamp can be built
 without touching the small-signal cell. Each cell got five devices: an
-nfet diode at one twelfth of the quad's current density on the quad's
-common source s1 (so its gate sits about 80 mV under the quad gates' rest
-level at every corner), a second nfet diode above it, both fed with 1 uA
+nfet diode at about an eleventh of the quad's current density on the
+quad's common source s1 (sized to sit about 80 mV under the quad gates'
+rest level), a second nfet diode above it, both fed with 1 uA
 from a pfet on vpb, and one nfet follower (W/L 40) from vdd to each quad
 gate with its gate on the top of that stack. It removes the cycle at tt,
 but as sized it draws 14 uA a cell (6.02 mA of supply at tt, against the
 6 mA row) and it loads the quad gates enough at slow_hot to take the
-cutoff from 26.9 to 20.9 MHz. It was not drawn. A clamp of this kind, with
-its followers further off at rest, is the change that would remove the
-cycle without trading the cutoff at slow_hot.
+cutoff from 26.9 to 20.9 MHz. It was not drawn.
 
 ## Fix
 
 The feed-forward MIMs XCF1 and XCF2 of lwt_gm went from 25.5 um to 26 um
 (1.32 to 1.37 pF), and the drawing follows. This is the smallest step of
 the feed-forward MIM that removed the cycle in the attempts above, and it
-keeps the slow_hot cutoff above 20 MHz. The filter figures below are from
+keeps the slow_hot cutoff above 20 MHz. It removes the state from the
+nominal filter at tt, but not from most mismatch samples (next section). The filter figures below are from
 the drawn cell, extracted in all eight places (lwt_bias, lwt_dac7 and the
 ladder's capacitors schematic), code 127, with the released cell's figures
 in parentheses:
@@ -215,4 +215,16 @@ gate too slowly: 100 mV below the reference, the injector gate has come
 down only to 1.59 V within the 38 ns half period. A working clamp needs a
 reference of its own (a replica of M17 and a quad device, away from the
 signal) and a faster comparator, whose current the supply row (5.91 mA of
-6 mA at tt) barely leaves room for. It was not built further.
+6 mA at tt) barely leaves room for.
+
+Both faults were then checked apart. With the reference replaced by an
+ideal 0.826 V source in each cell (about 110 mV under the gates' rest
+level) and the comparator tail raised to 5 I_u with a 10 uA load, the
+clamp removes the cycle at tt (run e10_active_fixedref) and leaves the
+slow_hot cutoff at 26.6 MHz (ac_slow_hot_active2), against 26.9 MHz
+without it, so it does not take lag out of the small-signal cell. It costs
+330 uA of supply for the eight cells (6.24 mA at tt). A tail of 2 I_u with
+a 4 uA load still removes the cycle (e11_active_small) at 6.05 mA, still
+46 uA over the supply row. The clamp is the change recommended for the
+overload rows, once it has a reference that holds still and the supply
+can pay for its comparators.
