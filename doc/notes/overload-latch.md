@@ -84,6 +84,7 @@ folders are under /work/runs/latch/exp.
 | comparator clamp on each quad gate (below) | 752.2 mV | 26.6 MHz (31.6 dB at 2 fc) | | e9_active, e9b_active, ac_slow_hot_active |
 | comparator clamp, ideal 0.826 V reference, tail 5 I_u, load 10 uA (below) | 0.00002 mV | 26.6 MHz (31.6 dB at 2 fc) | | e10_active_fixedref, ac_slow_hot_active2 |
 | the same with tail 2 I_u and load 4 uA | 0.00001 mV | | | e11_active_small |
+| the same with the reference from a diode on s1 behind 1.9 pF (below) | 0.00001 mV | 26.6 MHz (31.6 dB at 2 fc) | | e12_active_filtref, ac_slow_hot_active4 |
 
 The ideal clamps are behavioural current sources (5 mA/V beyond the
 clamp level) added to the extracted cell, not a circuit. They show that
@@ -228,3 +229,15 @@ a 4 uA load still removes the cycle (e11_active_small) at 6.05 mA, still
 46 uA over the supply row. The clamp is the change recommended for the
 overload rows, once it has a reference that holds still and the supply
 can pay for its comparators.
+
+A reference that holds still was then built in the extraction (run
+e12_active_filtref): an nfet diode (W/L 72) on s1 at a nineteenth of the
+quad's density, fed with 0.5 uA from a pfet on vpb, with a 1.9 pF MIM from
+its gate to vss. The diode's 70 kOhm and the MIM put a pole near 1 MHz, so
+the reference keeps the mean of s1 and not its 13 MHz swing. With the
+2 I_u comparators this clamp removes the cycle at tt (0.00001 mV), leaves
+the slow_hot cutoff at 26.6 MHz (ac_slow_hot_active4) and draws 6.06 mA
+at tt, 59 uA over the supply row. Per cell it is 13 devices and one MIM
+(diode, its source, the MIM, and on each gate a pair, a tail, a load and
+an injector). It was not drawn, not run at the other corners, at code 0
+or through a supply ramp.
