@@ -241,3 +241,15 @@ at tt, 59 uA over the supply row. Per cell it is 13 devices and one MIM
 (diode, its source, the MIM, and on each gate a pair, a tail, a load and
 an injector). It was not drawn, not run at the other corners, at code 0
 or through a supply ramp.
+
+The same clamp was run on eight mismatch seeds at tt (the released cell
+with the clamp added to its extraction, full 12.9 us bench, runs
+mc1_clamp to mc10_clamp). The clamp's own devices take mismatch draws too,
+so a seed here is not the same sample as the seed of the same number
+without the clamp. Seven seeds (1, 3, 5, 6, 7, 8, 10) stay at or under
+0.0024 mV after every burst. Seed 4 recovers from the 0.25 V burst but is
+left in the cycle by the 0.45 V, 5 MHz burst (689 mV, then 773 mV after
+the 60 MHz burst). With the seeds of the overload_mc row, the clamp
+therefore takes the count from 8 of 10 to at least 1 of 8 run, and a
+clamp level closer to rest or a reference that a large burst cannot drag
+is still needed.
