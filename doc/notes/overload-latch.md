@@ -249,7 +249,31 @@ so a seed here is not the same sample as the seed of the same number
 without the clamp. Seven seeds (1, 3, 5, 6, 7, 8, 10) stay at or under
 0.0024 mV after every burst. Seed 4 recovers from the 0.25 V burst but is
 left in the cycle by the 0.45 V, 5 MHz burst (689 mV, then 773 mV after
-the 60 MHz burst). With the seeds of the overload_mc row, the clamp
-therefore takes the count from 8 of 10 to at least 1 of 8 run, and a
-clamp level closer to rest or a reference that a large burst cannot drag
-is still needed.
+the 60 MHz burst). Its saved waveforms (mc4_clamp_probe) show the reference
+in place (0.812 V against gates at 0.892 V at rest in that sample) but a
+comparator too weak to finish the job: in the cycle the gate of cell GL
+reaches 0.76 V, 50 mV under the reference, while the injector's gate comes
+down only to 1.40 V.
+
+With the reference diode narrowed to W/L 42 (a clamp level about 80 mV
+under rest instead of about 110 mV, same 2 I_u comparators), seed 4
+recovers after all three bursts (0.00065 mV, mc4_clamp08). This tighter
+clamp leaves the slow_hot cutoff at 26.6 MHz (ac_slow_hot_active5) and the
+IM3 at tt at -37.9 dBc (im3_tt_active5, against -38.0 dBc without it),
+and the nominal filter at tt recovers after all three bursts (0.00001 mV,
+ov_tt_active5) with 6.06 mA of supply. At slow_cold the IM3 reads
+-32.7 dBc (im3_sc_active5) against -33.0 dBc for the released filter; the
+row was already missed there. The IM3 runs are copies of this branch's
+IM3 runs with the feed-forward MIM set back to 25.5 um in the extraction.
+
+## Recommendation
+
+The overload rows need an anti-windup clamp on the quad gates, not a
+change of the small-signal cell. The clamp of runs mc4_clamp08 and
+ov_tt_active5 (per cell: a reference diode W/L 42 on s1 with 0.5 uA from
+vpb and a 1.9 pF MIM on its gate, and on each gate an nfet pair on 2 I_u
+from vtn, a 4 uA pfet load on vpb and a pfet injector W/L 40) is the
+starting point. Before it can be drawn, it must find 59 uA in the supply
+budget at tt, and it must be run at every corner and at code 0 (its
+comparator tails follow the code through vtn), with the full overload_mc
+sample set and through the start-up bench.
