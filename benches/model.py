@@ -123,8 +123,7 @@ def block_deck(header, netlist, code, vdd, run_dir, control):
 
 LAW_CODES = [0, 1, 3, 7, 15, 31, 63, 95, 127]
 END_CODES = [0, 127]
-# fit bands: up to ten times the code's own cutoff, and past the cell's poles at full code
-FIT_FMAX = {0: 5e6, 127: 3e8}
+DYN_CODES = [0, 15, 63, 127]
 W0 = 2 * np.pi * 3e7
 ORDER = 3
 CUBIC_VMAX = 0.2
@@ -155,13 +154,19 @@ def block_runs(env):
     for code in LAW_CODES:
         run_ngspice(block_deck(env["header"], env["netlist"], code, env["vdd"], d, LAW_CONTROL),
                     f"law_{code}", d)
-    for code in END_CODES:
+    for code in DYN_CODES:
         run_ngspice(block_deck(env["header"], env["netlist"], code, env["vdd"], d, DYN_CONTROL),
                     f"dyn_{code}", d)
 
 
 def complex_column(data, k):
     return data[:, k] + 1j * data[:, k + 1]
+
+
+def fit_fmax(code):
+    """Top of the Gm(jw) fit: about ten times the code's own cutoff, and past
+    the cell's poles at full code."""
+    return min(max(3e8 * (code + 1) / 128, 5e6), 3e8)
 
 
 def fit_cell(d):
@@ -173,46 +178,44 @@ def fit_cell(d):
         v_t.append(op[1])
         i_t.append(op[3])
         ib, vb = op[7], op[5]
-        a1, a3, resid = fit.odd_cubic(dc[:, 0], dc[:, 1] - dc[:, 3], CUBIC_VMAX)
+        a1, a3, _ = fit.odd_cubic(dc[:, 0], dc[:, 1] - dc[:, 3], CUBIC_VMAX)
         gm.append(a1)
         k3.append(a3 / a1)
-    p = {}
+    p = {"ib0": ib, "vb0": vb, "w0": W0}
     (p["t0"], p["t1"], p["t2"]), resid_t = fit.tune_pin(v_t, i_t)
     (p["g0"], p["g1"], p["g2"]), resid_g = fit.gm_law(i_t, gm)
     (p["k0"], p["k1"], p["k2"]), resid_k = fit.quadratic(fit.log_current(i_t), k3)
-    p["ib0"], p["vb0"] = ib, vb
-    l = fit.log_current(i_t)
-    p["llo"], p["lhi"] = float(l[0]), float(l[-1])
-    p["w0"] = W0
     print(f"fit_tune_pin_resid_mv = {1e3 * resid_t:.4g}")
     print(f"fit_gm_law_resid_pct = {100 * resid_g:.4g}")
     print(f"fit_a3_resid = {resid_k:.4g}")
+    l = dict(zip(LAW_CODES, fit.log_current(i_t)))
 
-    for code, tag in zip(END_CODES, ("lo", "hi")):
+    for k, code in enumerate(DYN_CODES):
+        p[f"l{k}"] = float(l[code])
         inp = table(Path(d) / f"in_{code}.txt", 18)
         out = table(Path(d) / f"out_{code}.txt", 6)
+        cm = table(Path(d) / f"cm_{code}.txt", 6)
         freq = inp[:, 0]
-        i_diff = complex_column(inp, 1) - complex_column(inp, 4)
         v_diff = complex_column(inp, 7) - complex_column(inp, 10)
-        gm_jw = i_diff / v_diff
-        b, a, resid = fit.rational(freq, gm_jw / gm_jw[0].real, ORDER, W0, FIT_FMAX[code])
+        gm_jw = (complex_column(inp, 1) - complex_column(inp, 4)) / v_diff
+        b, a, resid = fit.rational(freq, gm_jw / gm_jw[0].real, ORDER, W0, fit_fmax(code))
         if not fit.stable(a):
             raise SystemExit(f"model: the fitted Gm(jw) at code {code} is not stable: a = {a}")
-        for k in range(ORDER):
-            p[f"a{k + 1}{tag}"], p[f"b{k + 1}{tag}"] = float(a[k]), float(b[k])
+        for n in range(ORDER):
+            p[f"a{n + 1}_{k}"], p[f"b{n + 1}_{k}"] = float(a[n]), float(b[n])
         print(f"fit_gm_jw_resid_code_{code} = {resid:.4g}")
-        # input current into the pins, a side, per differential volt
+
+        # pins: input current a side per differential volt, output held by its sources
         y_in = -(complex_column(inp, 13) - complex_column(inp, 16)) / v_diff
-        _, c_in = fit.admittance(freq, y_in, 1e5)
+        _, p["cin"] = fit.admittance(freq, y_in, 1e5)
         y_out = -(complex_column(out, 1) - complex_column(out, 4))
-        p[f"gout{tag}"], p[f"cout{tag}"] = fit.admittance(freq, y_out, 1e5)
-        cm = table(Path(d) / f"cm_{code}.txt", 6)
+        p[f"gout_{k}"], p[f"cout_{k}"] = fit.admittance(freq, y_out, 1e5)
         y_cm = -(complex_column(cm, 1) + complex_column(cm, 4)) / 2
-        p[f"gcm{tag}"] = float(y_cm[0].real)
-        if p[f"gout{tag}"] <= 0 or p[f"gcm{tag}"] <= 0:
+        p[f"gcm_{k}"] = float(y_cm[0].real)
+        if p[f"gout_{k}"] <= 0 or p[f"gcm_{k}"] <= 0:
             raise SystemExit(f"model: output or common-mode conductance not positive at code {code}")
-    p["cin"] = c_in
-    # the common-mode path's pole: where its conductance falls to 0.707
+
+    # the common-mode path's pole at full code: where its conductance falls to 0.707
     mag = np.abs(y_cm) / abs(y_cm[0])
     below = np.nonzero(mag < 1 / np.sqrt(2))[0]
     if len(below) == 0:

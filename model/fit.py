@@ -81,7 +81,8 @@ def odd_cubic(v, i, vmax):
 def rational(freq, h, order, w0, fmax, iterations=40):
     """Fit H(jw) ~ (1 + sum b_k s^k) / (1 + sum a_k s^k), s = jw / w0, k = 1..order.
 
-    Sanathanan-Koerner iteration on the points up to fmax. Returns b, a
+    Sanathanan-Koerner iteration on the points up to fmax; a pole found in
+    the right half plane is reflected into the left. Returns b, a
     (arrays of length order) and the largest error |fit - H| relative to
     |H(0)| = 1. H must be normalized to 1 at its lowest frequency."""
     freq, h = _check(freq, h, 2 * order + 1)
@@ -100,6 +101,19 @@ def rational(freq, h, order, w0, fmax, iterations=40):
         b, a = x[:order], x[order:]
         den = 1 + powers @ a
         weight = 1 / np.abs(den)
+    # Reflect poles in the right half plane, as vector fitting does, and
+    # fit the numerator again to the stable denominator.
+    roots = np.roots(np.concatenate([a[::-1], [1.0]]))
+    if np.any(roots.real >= 0):
+        roots = np.where(roots.real >= 0, -np.abs(roots.real) + 1j * roots.imag, roots)
+        roots = np.where(np.abs(roots.real) < 1e-6, -1e-6 + 1j * roots.imag, roots)
+        poly = np.real(np.poly(roots))
+        a = (poly / poly[-1])[::-1][1:]
+        den = 1 + powers @ a
+        design = powers / den[:, None]
+        rhs = hk - 1 / den
+        b, *_ = np.linalg.lstsq(np.vstack([design.real, design.imag]),
+                                np.concatenate([rhs.real, rhs.imag]), rcond=None)
     fitted = (1 + powers @ b) / den
     return b, a, float(np.max(np.abs(fitted - hk)))
 

@@ -129,3 +129,14 @@ def test_admittance_sign_of_a_negative_conductance():
     freq = np.logspace(3, 6, 31)
     g, _ = fit.admittance(freq, -2e-6 + 1j * 2 * np.pi * freq * 1e-12, 1e5)
     assert g == pytest.approx(-2e-6)
+
+
+
+def test_rational_reflects_a_pole_in_the_right_half_plane():
+    freq = np.logspace(3, 9, 121)
+    w0 = 2 * np.pi * 3e7
+    # a pair at 0.2 w0 +- j w0, once stable and once mirrored into the right half plane
+    stable_den = [0.4 / 1.04, 1 / 1.04]
+    h = fit.evaluate([0.0, 0.0], [-stable_den[0], stable_den[1]], freq, w0)
+    _, a, _ = fit.rational(freq, h, 2, w0, 3e8)
+    assert a == pytest.approx(stable_den, rel=1e-6)
