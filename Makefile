@@ -18,6 +18,12 @@
 #                  capacitance, from the gm_cell extraction
 #   make layout    the drawn lwt_gm (build/layout/lwt_gm.gds) from layout/lwt_gm.py
 #   make layout-plot the drawn lwt_gm as doc/plots/lwt_gm_layout.png, after make layout
+#   make model     the Verilog-A lwt_gm compiled (build/model/lwt_gm.osdi), then
+#                  the model bench at tt: block runs, fit, model filter against
+#                  the transistor filter
+#   make model-sweep the model's records at the four locked corners: fc, 2 fc
+#                  attenuation and peaking at every code beside transistor
+#                  points, IM3 against input level at tt (build/model-sweep)
 #
 # signoff (the project's sign-off tool) must be on PATH; only a last line of
 # SIGNOFF PASS is signed off.
@@ -25,7 +31,7 @@
 PYTHON ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: sim test pytest signoff pending sizing plots code-sweep crossings
+.PHONY: sim test pytest signoff pending sizing plots code-sweep crossings model model-sweep
 
 # the filter benches simulate the drawn cell, so it is drawn first
 sim: layout
@@ -62,6 +68,14 @@ code-sweep:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+model: layout
+	mkdir -p build/model
+	openvaf model/lwt_gm.va -o build/model/lwt_gm.osdi
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+model-sweep: layout
+	$(PYTHON) benches/model_sweep.py --out build/model-sweep
 
 # one released cell at the four locked corners
 .PHONY: cell-budget
