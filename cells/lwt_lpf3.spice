@@ -41,7 +41,7 @@ Cw3n outn vss 30f
 * node capacitors, MIM a side
 * The node totals stand at the prototype's C1 : L2 : C3 = 1 : 2 : 1 with
 * the drawn cell's pins counted (sizing/ladder_prototype.py): the smallest
-* Cu is node 3's, the PGA with two cell inputs and two outputs, 4.0 pF at
+* Cu is node 3's, the PGA with two cell inputs and two outputs, 3.9 pF at
 * tt, and nodes 1 and 2 are made up to Cu and 2 Cu. One subcircuit a node,
 * so that the cm_loop and core_loop benches load a cell with the same parts.
 .subckt lwt_node1 p n vss
@@ -51,7 +51,7 @@ XCN n vss sky130_fd_pr__cap_mim_m3_1 W=14.7 L=14.7
 .ends lwt_node1
 
 .subckt lwt_node2 p n vss
-* 5.01 pF: 2 Cu less two cell outputs and two inputs
-XCP p vss sky130_fd_pr__cap_mim_m3_1 W=49.9 L=49.9
-XCN n vss sky130_fd_pr__cap_mim_m3_1 W=49.9 L=49.9
+* 4.94 pF: 2 Cu less two cell outputs and two inputs
+XCP p vss sky130_fd_pr__cap_mim_m3_1 W=49.5 L=49.5
+XCN n vss sky130_fd_pr__cap_mim_m3_1 W=49.5 L=49.5
 .ends lwt_node2

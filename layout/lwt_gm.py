@@ -200,7 +200,7 @@ def draw(path):
         via1(d, x, bus)
 
     # MIM column right of the rails
-    mims = [("XCG2", "g2", "vss", 44), ("XCF2", "inp", "g2", 26), ("XCF1", "inn", "g1", 26), ("XCG1", "g1", "vss", 44)]
+    mims = [("XCG2", "g2", "vss", 44), ("XCF2", "inp", "g2", 25.5), ("XCF1", "inn", "g1", 25.5), ("XCG1", "g1", "vss", 44)]
     x_mim = track_x["vss"] + RAIL_W / 2 + 4000
     y_mim = top - sum(round(size * 1000) + 5000 for *_, size in mims)
     for name, top_net, bottom_net, size in mims:

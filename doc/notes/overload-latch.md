@@ -119,12 +119,12 @@ but as sized it draws 14 uA a cell (6.02 mA of supply at tt, against the
 6 mA row) and it loads the quad gates enough at slow_hot to take the
 cutoff from 26.9 to 20.9 MHz. It was not drawn.
 
-## Fix
+## The 26 um feed-forward MIM, not released
 
-The feed-forward MIMs XCF1 and XCF2 of lwt_gm went from 25.5 um to 26 um
-(1.32 to 1.37 pF), and the drawing follows. This is the smallest step of
-the feed-forward MIM that removed the cycle in the attempts above, and it
-keeps the slow_hot cutoff above 20 MHz. It removes the state from the
+The feed-forward MIMs XCF1 and XCF2 of lwt_gm were taken from 25.5 um to
+26 um (1.32 to 1.37 pF), with the drawing following. This is the smallest
+step of the feed-forward MIM that removed the cycle in the attempts above,
+and on its own it kept the slow_hot cutoff above 20 MHz. It removes the state from the
 nominal filter at tt, but not from most mismatch samples (next section). The filter figures below are from
 the drawn cell, extracted in all eight places (lwt_bias, lwt_dac7 and the
 ladder's capacitors schematic), code 127, with the released cell's figures
@@ -171,6 +171,16 @@ longer the 25 MHz stretch row, and the slow_hot response loses its shelf
 falls. `make pin-caps` on the new drawing asks for a node 2 MIM of 49.6 um
 instead of 49.2 um (the cell's input pin is 1.21 pF), which was not
 changed.
+
+Merged with the release's other changes (the CMFB-driven sources at
+L = 3, doc/notes/offset-code0.md, and the node MIMs that `make pin-caps`
+then gives, 14.7 / 49.9 um), the 26 um cell read 20.2 MHz at slow_hot,
+code 127 (`signoff sim signoff/filter.toml ac --corner slow_hot --at
+code=127`), 1 % above the row and on the edge where 26.5 um fell to
+18.3 MHz. The release keeps 25.5 um (26.7 MHz at slow_hot, 4.16 dB of
+peaking at tt in the same runs), so the overload and overload_mc rows stay
+on the pending list with the mechanism above and the clamp below as the
+way on.
 
 ## Mismatch
 
