@@ -174,5 +174,6 @@ At 42 um and below slow_hot misses fc_full (19.1 MHz), so the gate MIM
 cannot close both; the second state is what is left to find.
 
 The second state turned out to be a 13 MHz limit cycle of the core loops,
-not an equilibrium. It was removed with the feed-forward MIM instead of
-the gate MIM (doc/notes/overload-latch.md).
+not an equilibrium. A 26 um feed-forward MIM removed it from the nominal
+filter but left slow_hot at 20.2 MHz once merged with this release's other
+changes, and was not released (doc/notes/overload-latch.md).
