@@ -103,8 +103,8 @@ Every figure is from the schematic.
        (10-20 deg).
      - high
      - A fixed sink pair at 0.4 I_t and a CMFB-driven pair for the rest.
-       CMFB pair tails at 32 uA and CMFB sinks at L = 2
-       (doc/notes/cm-loop.md).
+       CMFB pair tails at 32 uA (doc/notes/cm-loop.md); the CMFB-driven
+       sources at L = 3 since the offset work (doc/notes/offset-code0.md).
      - signoff run, cm_loop, row cm_loop_pm at both end codes. The bench
        builds each node from lwt_gm cells with its capacitor and driven
        inputs, breaks all its sense inputs together and prints the
@@ -521,12 +521,16 @@ Every figure is from the schematic.
      - 1.62 to 1.98 V moved fc 314 to 362 kHz and 30.7 to 35.7 MHz (ss, -20
        C, passives high).
      - medium
-     - None built. A cell with I1 from an ideal current spread its phase
-       from +10 to -13 deg over the corners, so the replica that holds V_DS
-       is kept; an overdrive that does not follow vdd needs a new cell pin
-       and was not tried.
-     - crossings run (not rerun on this release).
-     - Open.
+     - A clamp on vcm in lwt_bias, on a level that rises with temperature,
+       so that the triode overdrive stops following vdd above about 1.7 V
+       at cold; it acts at none of the locked corners, and the replica's
+       gate moves with it (doc/notes/supply-overdrive.md). An overdrive
+       held at tt as well narrowed the phase spread but raised the noise at
+       tt to 63.2 nV/rtHz, and was not kept.
+     - plain ngspice on the gm_ac decks at 1.62 / 1.8 / 1.98 V
+       (doc/notes/supply-overdrive.md).
+     - Met at cold: Gm at code 127 within 3.9 % over 1.62-1.98 V at ss,
+       -20 C (632 / 656 / 636 uS, schematic cell; was +12.6 %).
    * - R15 node totals at 1 : 2 : 1, Q 1.0 +- 0.05, peaking
      - As B1.
      - high
@@ -563,9 +567,12 @@ Every figure is from the schematic.
      - signoff run, startup_mc, overload, overload_mc.
      - startup_mc met. overload met at slow_cold, slow_hot, fast_hot; at tt
        the 0.25 V, 5 MHz burst leaves the filter latched (753 mV) until the
-       next burst, and 8 of 10 samples miss. With a 40 or 42 um gate MIM
-       the bench recovers at tt (three attempts,
-       doc/notes/butterworth-ladder.md). Open.
+       next burst, and 8 of 10 samples miss. The state is a 13 MHz limit
+       cycle: the core loops wind up and slew the quad gates
+       (doc/notes/overload-latch.md). A 40 or 42 um gate MIM or a 26 um
+       feed-forward MIM recovers the nominal filter at tt but leaves slow_hot
+       at or near 20 MHz; ideal gate clamps remove it. Open: an anti-windup
+       clamp on the quad gates needs about 59 uA at tt.
    * - R19 operating points by Newton, CI within 30 minutes
      - Every filter bench's operating point fell back to gmin stepping or
        ngspice's transient; CI spent 7142 of 9568 bench seconds in offset.
