@@ -6,8 +6,9 @@ signoff writes each run of a bench (one corner, code or sample) into its own
 folder under build/signoff/NAME/spec/BENCH/; the time of a run is taken from
 the folder's files: from the earliest written (the deck and its command
 line, at the start) to the latest (the log and the post script's output, at
-the end). The report must exist and say that the spec check ran; a missing
-report or run folder is an error.
+the end). A deck's run folder holds its run.log, a command bench's its
+command.log. The report must exist and say that the spec check ran; a
+missing report or run folder is an error.
 """
 
 import json
@@ -38,11 +39,12 @@ def main(argv):
     grand = 0.0
     for bench in benches:
         times = []
-        for run in sorted(p for p in bench.rglob("*") if p.is_dir() and (p / "run.log").exists()):
+        for run in sorted(p for p in bench.rglob("*")
+                          if p.is_dir() and ((p / "run.log").exists() or (p / "command.log").exists())):
             stamps = [f.stat().st_mtime for f in run.iterdir() if f.is_file()]
             times.append(max(stamps) - min(stamps))
         if not times:
-            print(f"bench_times: {bench.name}: no run folder with a run.log", file=sys.stderr)
+            print(f"bench_times: {bench.name}: no run folder with a run.log or command.log", file=sys.stderr)
             return 1
         grand += sum(times)
         print(f"{bench.name:12s} {len(times):5d} {sum(times):9.1f} {max(times):10.1f}")

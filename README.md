@@ -27,15 +27,16 @@ other blocks are schematic. The filter is judged at the four locked
 corners (tt, slow_cold, slow_hot and fast_hot).
 
 Of the locked rows that have a bench, the filter with the drawn cell meets
-the cutoffs, the gain at twice the cutoff and the function mask at every
-corner, and misses noise (slow_cold, slow_hot, fast_hot), offset at code 0
-(5.51 mV sigma) and, since the ladder moved to 1 : 2 : 1, IM3 at slow_cold
-(-33.0 dBc). Of the project rows, the response peaks 4.15 dB at tt and
-3.26 dB at fast_hot at full code, and at tt a 0.25 V blocker burst
-leaves the filter in a latched state until the next burst (the overload
-row).
+the cutoffs, the gain at twice the cutoff, offset, the function mask and
+the model's agreement at every corner, and misses noise (slow_cold,
+slow_hot, fast_hot) and, since the ladder moved to 1 : 2 : 1, IM3 at
+slow_cold (-33.5 dBc). Of the project rows, the response peaks 4.16 dB at
+tt and 3.23 dB at fast_hot at full code, and at tt a 0.25 V blocker burst
+leaves the filter in a 13 MHz limit cycle of the core loops until the next
+burst (the overload row, doc/notes/overload-latch.md).
 
-The Verilog-A model is not built yet. What is not met or not built is
+The Verilog-A model of lwt_gm and its bench are built; its records and the
+datasheet as a user guide are not yet. What is not met or not built is
 listed in `signoff/pending`. The first cut and the other candidate cells
 are in git history (commit e6b194d).
 
@@ -79,7 +80,8 @@ review table `doc/design_review.rst`, notes on design failures, plots).
 
 Each figure is from the filter built with the extracted lwt_gm in all
 eight places (lwt_bias, lwt_dac7 and the ladder's capacitors schematic),
-from `signoff run signoff/filter.toml` of this release; in parentheses is
+from `signoff run signoff/filter.toml` in the clean-clone CI of this
+release (commit 5dcf90d's tree); in parentheses is
 the previous release's extracted figure. core_loop runs on the cell's
 schematic blocks, since it opens nets inside the cell. The corners are:
 - tt (1.8 V, 27 C);
@@ -93,31 +95,31 @@ is not judged. The rows that are not met are listed with their reasons in
 
 | row | tt | slow_cold | slow_hot | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| fc at code 0, kHz | 286 (316) | 256 (283) | 189 (210) | 285 (318) | <= 650 | met |
-| fc at code 127, MHz | 36.8 (36.7) | 36.1 (42.8) | 26.9 (**17.4**) | 37.3 (34.6) | >= 20 | met |
-| gain at 2 fc below dc, code 0, dB | 18.3 (25.5) | 18.0 (25.2) | 17.7 (24.9) | 18.4 (25.4) | >= 15 | met |
-| gain at 2 fc below dc, code 127, dB | 39.9 (37.6) | 40.5 (50.6) | 32.2 (**7.7**) | 40.5 (30.9) | >= 15 | met |
-| peaking, code 0 / 127, dB (project row) | 0.07 / **4.15** | 0.04 / **1.35** | 0.02 / 0 | 0.07 / **3.26** | <= 1 | missed |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -38.0 (-42.1) | **-33.0** (-35.6) | -35.7 (-39.2) | -46.3 (-50.4) | <= -35 | missed (regression) |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.5 (59.8) | **60.6** (59.7) | **78.9** (**78.0**) | **65.7** (**67.0**) | <= 60 | missed |
-| offset sigma, 30 samples, code 0 / 127, mV | **5.51** / 3.88 (**6.46** / 4.60) | - | - | - | <= 5 | missed |
-| supply current, code 127, mA | 5.91 (5.84) | - | - | - | <= 6 | met |
-| function mask margin, typical corner, dB | 0.51 (0.34) | - | - | - | >= 0 | met |
-| function mask margin, every corner, dB | 0.51 (0.34) | 0.83 (0.07) | 0.73 (**-0.42**) | 0.52 (0.53) | >= 0 | met |
-| start-up settling, code 0 / 127, us | 5.1 / 1.8 (11.2 / 2.3) | 9.1 / 2.4 (16.0 / 3.1) | 3.7 / 2.3 (9.9 / 2.9) | 2.6 / 1.6 (7.0 / 2.0) | <= 20 | met |
-| start-up at code 127, 30 mismatch samples, tt, us (project row) | 1.68-1.84 | - | - | - | <= 20 | met |
-| overload residue 2-3 us after a burst, code 127, mV (project row) | **753** | 0.0002 | 0.0002 | 0.00003 | <= 1 | missed |
-| overload residue, 10 mismatch samples, tt, mV (project row) | **8 of 10 over**, worst 834 | - | - | - | <= 1 | missed |
-| common-mode loop margin, worst node and code, deg | 51.4 (52.9) | 53.7 (53.7) | 52.3 (53.7) | 50.9 (55.9) | >= 45 | met |
-| core loop margin, both loops, worst code, deg (schematic blocks) | 52.5 (55.4) | 50.6 (46.4) | 45.8 (48.3) | 54.2 (58.2) | >= 45 | met |
-| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 52.5 (57.8) | 50.6 (51.1) | 45.8 (53.5) | 55.1 (59.6) | >= 45 | met |
-| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | -0.73 | -0.31 | -0.84 | -0.62 | -5 to 5 | met |
-| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.33 | 0.73 | 0.72 | 0.35 | <= 2 | met |
+| fc at code 0, kHz | 283 (286) | 255 (256) | 188 (189) | 282 (285) | <= 650 | met |
+| fc at code 127, MHz | 36.4 (36.8) | 36.0 (36.1) | 26.7 (26.9) | 36.7 (37.3) | >= 20 | met |
+| gain at 2 fc below dc, code 0, dB | 18.6 (18.3) | 18.3 (18.0) | 18.0 (17.7) | 18.7 (18.4) | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 40.3 (39.9) | 41.5 (40.5) | 32.7 (32.2) | 40.6 (40.5) | >= 15 | met |
+| peaking, code 0 / 127, dB (project row) | 0.09 / **4.16** | 0.06 / **1.78** | 0.03 / 0 | 0.10 / **3.23** | <= 1 | missed |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -38.3 (-38.0) | **-33.5** (**-33.0**) | -35.7 (-35.7) | -47.0 (-46.3) | <= -35 | missed (regression) |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.1 (59.5) | **60.3** (**60.6**) | **78.4** (**78.9**) | **65.0** (**65.7**) | <= 60 | missed |
+| offset sigma, 30 samples, code 0 / 127, mV | 4.11 / 3.45 (**5.51** / 3.88) | - | - | - | <= 5 | met |
+| supply current, code 127, mA | 5.92 (5.91) | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.49 (0.51) | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.49 (0.51) | 0.77 (0.83) | 0.80 (0.73) | 0.50 (0.52) | >= 0 | met |
+| start-up settling, code 0 / 127, us | 7.2 / 2.1 (5.1 / 1.8) | 11.4 / 2.6 (9.1 / 2.4) | 6.2 / 2.6 (3.7 / 2.3) | 4.4 / 2.0 (2.6 / 1.6) | <= 20 | met |
+| start-up at code 127, 30 mismatch samples, tt, us (project row) | 2.04-2.18 (1.68-1.84) | - | - | - | <= 20 | met |
+| overload residue 2-3 us after a burst, code 127, mV (project row) | **790** (**753**) | 0.00005 | 0.0002 | 0.0004 | <= 1 | missed |
+| overload residue, 10 mismatch samples, tt, mV (project row) | **6 of 10 over**, worst 808 (8 of 10, 834) | - | - | - | <= 1 | missed |
+| common-mode loop margin, worst node and code, deg | 47.6 (51.4) | 48.2 (53.7) | 47.1 (52.3) | 46.6 (50.9) | >= 45 | met |
+| core loop margin, both loops, worst code, deg (schematic blocks) | 52.3 (52.5) | 50.2 (50.6) | 45.6 (45.8) | 53.9 (54.2) | >= 45 | met |
+| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 52.3 (52.5) | 50.2 (50.6) | 45.6 (45.8) | 55.1 (55.1) | >= 45 | met |
+| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | -0.74 | -0.33 | -0.88 | -0.64 | -5 to 5 | met |
+| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.35 | 0.75 | 0.74 | 0.36 | <= 2 | met |
 | DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
-| model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
+| model's cutoff against the transistors, worst end code, % (model) | 1.33 | 3.35 | 1.88 | 1.48 | <= 5 | met |
 
 The stretch rows are printed and do not fail a run: fc at code 127 is at
-least 25 MHz at every corner (26.9 MHz at slow_hot), and IM3 misses -45 dBc
+least 25 MHz at every corner (26.7 MHz at slow_hot), and IM3 misses -45 dBc
 except at fast_hot.
 
 ![response at both end codes, four corners](doc/plots/ac_corners.png)
@@ -194,8 +196,16 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | cm_loop | each ladder node with its cells, the CMFB sense inputs of the node's cells broken together by one injection source a side | pm_deg | deg | smallest of the three margins |
 | | | pm1_deg, pm2_deg, pm3_deg | deg | margin at nodes 1, 2 and 3 |
 | | | ugf1_hz, ugf2_hz, ugf3_hz | Hz | unity-gain frequency at each node |
+| model | command bench (benches/model.py) on the extracted lwt_gm with schematic lwt_bias and lwt_dac7: one cell held as in gm_ac at nine codes (operating point, dc sweep of the differential input to +-0.3 V) and at codes 0, 15, 63 and 127 (ac of Gm, of the output and of the common mode), the fit (model/fit.py), OpenVAF, then the ladder with eight model cells and the ladder with eight extracted cells, each in ac at codes 0 and 127 | fc_err_pct | % | larger of the two codes' abs(fc of the model filter / fc of the transistor filter - 1) (row model_fc) |
+| | | fc_model_code_C_hz, fc_transistor_code_C_hz, fc_err_code_C_pct | Hz, Hz, % | each code's cutoffs and error |
+| | | fit_tune_pin_resid_mv, fit_gm_law_resid_pct, fit_a3_resid, fit_gm_jw_resid_code_C | mV, %, 1/V^2, - | largest residuals of the fits: tune-pin law, Gm against code, a3/a1 against code, and Gm(jw) against its fitted rational (relative to its dc value) |
 
-Two records run outside CI. `make code-sweep` runs the ac bench at tt at
+Three records run outside CI. `make model-sweep` runs the model bench at
+each locked corner and then the model filter at every code from 0 to 127
+beside the transistor filter at codes 0, 15, 63 and 127 (fc, 2 fc
+attenuation and peaking), and at tt the model filter's IM3 at 12.5, 25,
+50 and 100 mV a side (build/model-sweep/sweep.csv, failed points listed
+and the command then fails). `make code-sweep` runs the ac bench at tt at
 codes 0, 1, 3, 7, 15, 31, 63, 64 and 127, prints fc_hz, atten_2fc_db,
 peak_db and dc_gain_db at each code, and fails unless fc rises at every
 step. `make crossings` runs ac, core_loop and cm_loop at both end codes and
@@ -204,6 +214,24 @@ noise at full code at the 16 crossings of ss or ff, 1.62 or 1.98 V, -20 or
 models. It writes build/crossings/table.md, with "failed" where a run or a
 figure failed, and then exits non-zero. `python3 benches/crossings.py
 --case ss,1.62,85,high` runs one crossing.
+
+## The Verilog-A model
+
+model/lwt_gm.va has lwt_gm's ports and is compiled by OpenVAF. It reads
+the tune current from the itune pin's voltage (the pin's own law, V
+quadratic in ln I_t, inverted) and gives:
+- Gm = I_t (g0 + g1 L + g2 L^2), L = ln(I_t / 1 uA), the bend away from
+  the linear law at the top codes included;
+- a cubic term a3/a1 (quadratic in L) on the differential input;
+- Gm(jw)/Gm as a third-order rational on three internal nodes, fitted at
+  codes 0, 15, 63 and 127 and interpolated in L;
+- output conductance and capacitance, input capacitance, and a
+  common-mode path to vcm with one pole, standing for the CMFB.
+Every parameter comes from the model bench's block runs at the same
+corner, and the bench prints each fit's residual. The model carries the
+cell's small-signal response; its static cubic does not carry the cell's
+IM3 at 8-9 MHz, which comes from the core loop and the feed-forward
+capacitors (doc/notes/butterworth-ladder.md).
 
 ## Commands
 
@@ -228,8 +256,10 @@ currents (sizing/cell_budget.py). Besides noise, IM3, Gm, the lag at each
 corner's full-code cutoff, the core-loop margins and offset, it prints
 each core amplifier's fold margin at both end codes. The first cut's
 sizing scripts and the candidate cells that were not chosen are in git
-history only, last in commit e6b194d. `make code-sweep` and
-`make crossings` are the two records described under Benches.
+history only, last in commit e6b194d. `make model-sweep`, `make
+code-sweep` and `make crossings` are the records described under Benches.
+`make model` compiles model/lwt_gm.va with OpenVAF (build/model) and runs
+the model bench at tt.
 
 ## Tools
 
@@ -237,7 +267,7 @@ The project needs ngspice 45, Python 3 with numpy and pytest (matplotlib for
 `make plots` only), a Python with the klayout module as `$PYTHON_EXE` (for
 the layout script and its plot), Magic, Netgen and KLayout (which signoff
 runs for DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT/sky130A`,
-and `signoff`,
+OpenVAF (for model/lwt_gm.va), and `signoff`,
 the project's sign-off tool (`signoff help`). signoff judges the benches'
 figures against the locked rows at every corner; a run ends in SIGNOFF PASS,
 OPEN, PARTIAL or FAIL, and only a last line of SIGNOFF PASS is signed off.
