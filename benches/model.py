@@ -228,6 +228,8 @@ def model_card(p):
     return ".model lwt_gm_fit lwt_gm " + " ".join(f"{k}={v:.9g}" for k, v in sorted(p.items()))
 
 
+# the filter as the ac bench drives it: supplies, code pins, ladder and load;
+# {stimulus} and {analysis} complete it
 FILTER_DECK = """* {title}, code {code}
 .include {header}
 {cells}
@@ -240,9 +242,7 @@ Vss vss 0 0
 Iref vdd iref 10u
 {pins}
 
-* input through the mixer's 500 ohm a side
-Vinp sp vcm dc 0 ac 0.5 0
-Vinn sn vcm dc 0 ac 0.5 180
+{stimulus}
 Rsp sp inp 500
 Rsn sn inn 500
 XF inp inn outp outn vcm iref tune0 tune1 tune2 tune3 tune4 tune5 tune6 vdd vss lwt_lpf3
@@ -254,11 +254,28 @@ Cln outn vss 1p
 .control
 {osdi}
 save v(outp) v(outn)
-ac dec 50 10k 1g
+{analysis}
 wrdata {dir}/{name}.txt v(outp) v(outn)
 .endc
 .end
 """
+
+AC_STIMULUS = """* input through the mixer's 500 ohm a side
+Vinp sp vcm dc 0 ac 0.5 0
+Vinn sn vcm dc 0 ac 0.5 180"""
+
+
+def filter_ac(run_dir, header, cells, vdd, kind, code, name, osdi=None):
+    """Figures of measure.ac for the filter at CODE with the lwt_gm of CELLS (a netlist path)."""
+    deck = FILTER_DECK.format(title=f"filter, {kind} lwt_gm", code=code, header=header,
+                              cells=f".include {cells}", root=ROOT, vdd=vdd, bits=CODE_BITS,
+                              pins=CODE_PINS, stimulus=AC_STIMULUS,
+                              osdi=f"pre_osdi {osdi}" if osdi else "",
+                              analysis="ac dec 50 10k 1g", dir=run_dir, name=name)
+    run_ngspice(deck, name, run_dir)
+    data = table(Path(run_dir) / f"{name}.txt", 6)
+    h = complex_column(data, 1) - complex_column(data, 4)
+    return measure_ac.measure(data[:, 0], h)
 
 
 def without_subckt(text, name):
@@ -290,16 +307,10 @@ def filter_runs(env, params):
         ".ends lwt_gm\n" + model_card(params) + "\n")
     fc = {}
     for code in END_CODES:
-        for kind, cells, load in (("transistor", f".include {env['netlist']}", ""),
-                                  ("model", f".include {d / 'cells_model.spice'}", f"pre_osdi {osdi}")):
-            name = f"filter_{kind}_{code}"
-            run_ngspice(FILTER_DECK.format(title=f"filter, {kind} lwt_gm", code=code,
-                                           header=env["header"], cells=cells, root=ROOT,
-                                           vdd=env["vdd"], bits=CODE_BITS, pins=CODE_PINS,
-                                           osdi=load, dir=d, name=name), name, d)
-            data = table(d / f"{name}.txt", 6)
-            h = complex_column(data, 1) - complex_column(data, 4)
-            fc[kind, code] = measure_ac.measure(data[:, 0], h)["fc_hz"]
+        for kind, cells, osdi_file in (("transistor", env["netlist"], None),
+                                       ("model", d / "cells_model.spice", osdi)):
+            fc[kind, code] = filter_ac(d, env["header"], cells, env["vdd"], kind, code,
+                                       f"filter_{kind}_{code}", osdi_file)["fc_hz"]
             print(f"fc_{kind}_code_{code}_hz = {fc[kind, code]:.6g}")
     worst = 0.0
     for code in END_CODES:

@@ -13,7 +13,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import ac as measure_ac  # noqa: E402
 from measure import im3 as measure_im3  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -24,39 +23,15 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 TRANSISTOR_CODES = [0, 15, 63, 127]
 IM3_LEVELS_MV = [12.5, 25, 50, 100]
 
-IM3_DECK = """* filter, model lwt_gm, two tones of {level} mV a side, code {code}
-.include {header}
-.include {cells}
-.include {root}/cells/lwt_lpf3.spice
-.param vdd={vdd}
-.param code={code}
-{bits}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Iref vdd iref 10u
-{pins}
-
-* two tones through the mixer's 500 ohm a side
+IM3_STIMULUS = """* two tones through the mixer's 500 ohm a side
 V1p a1p vcm dc 0 sin(0 {level}m 8meg)
 V2p sp a1p dc 0 sin(0 {level}m 9meg)
 V1n a1n vcm dc 0 sin(0 -{level}m 8meg)
-V2n sn a1n dc 0 sin(0 -{level}m 9meg)
-Rsp sp inp 500
-Rsn sn inn 500
-XF inp inn outp outn vcm iref tune0 tune1 tune2 tune3 tune4 tune5 tune6 vdd vss lwt_lpf3
-Clp outp vss 1p
-Cln outn vss 1p
+V2n sn a1n dc 0 sin(0 -{level}m 9meg)"""
 
-.control
-pre_osdi {osdi}
-save v(outp) v(outn)
-tran 0.5n 1.4995u 0.5u
+IM3_ANALYSIS = """tran 0.5n 1.4995u 0.5u
 linearize
-set numdgt=15
-wrdata {dir}/{name}.txt v(outp) v(outn)
-.endc
-.end
-"""
+set numdgt=15"""
 
 
 def fit_at(corner, out):
@@ -80,25 +55,21 @@ def vdd_of(run):
 
 def ac_point(run, kind, code):
     """fc, attenuation at 2 fc and peaking of the filter at CODE, model or transistor cells."""
-    name = f"sweep_{kind}_{code}"
-    cells = run / ("cells_model.spice" if kind == "model" else "cells.spice")
-    deck = model_bench.FILTER_DECK.format(
-        title=f"filter, {kind} lwt_gm", code=code, header=run / "header.spice",
-        cells=f".include {cells}", root=ROOT, vdd=vdd_of(run), bits=model_bench.CODE_BITS,
-        pins=model_bench.CODE_PINS, osdi=f"pre_osdi {run / 'lwt_gm.osdi'}" if kind == "model" else "",
-        dir=run, name=name)
-    model_bench.run_ngspice(deck, name, run)
-    data = model_bench.table(run / f"{name}.txt", 6)
-    h = model_bench.complex_column(data, 1) - model_bench.complex_column(data, 4)
-    return measure_ac.measure(data[:, 0], h)
+    model = kind == "model"
+    return model_bench.filter_ac(run, run / "header.spice",
+                                 run / ("cells_model.spice" if model else "cells.spice"),
+                                 vdd_of(run), kind, code, f"sweep_{kind}_{code}",
+                                 run / "lwt_gm.osdi" if model else None)
 
 
 def im3_point(run, level):
     name = f"im3_model_{level}".replace(".", "p")
-    deck = IM3_DECK.format(level=level, code=127, header=run / "header.spice",
-                           cells=run / "cells_model.spice", root=ROOT, vdd=vdd_of(run),
-                           bits=model_bench.CODE_BITS, pins=model_bench.CODE_PINS,
-                           osdi=run / "lwt_gm.osdi", dir=run, name=name)
+    deck = model_bench.FILTER_DECK.format(
+        title=f"filter, model lwt_gm, two tones of {level} mV a side", code=127,
+        header=run / "header.spice", cells=f".include {run / 'cells_model.spice'}", root=ROOT,
+        vdd=vdd_of(run), bits=model_bench.CODE_BITS, pins=model_bench.CODE_PINS,
+        stimulus=IM3_STIMULUS.format(level=level), osdi=f"pre_osdi {run / 'lwt_gm.osdi'}",
+        analysis=IM3_ANALYSIS, dir=run, name=name)
     model_bench.run_ngspice(deck, name, run)
     data = model_bench.table(run / f"{name}.txt", 4)
     return measure_im3.measure(data[:, 0], data[:, 1] - data[:, 3], 8e6, 9e6, 0.5e-6)
