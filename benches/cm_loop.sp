@@ -2,18 +2,23 @@
 *
 * Each ladder node is built as in cells/lwt_lpf3.spice from lwt_gm cells:
 * the cells whose outputs it carries (node 1: Gin1, Gin2, Gs, G21; node 2:
-* G12, G32; node 3: G23, GL), its MIM capacitor and lead resistor a side
-* (and on node 3 the 1 pF PGA load), and the cells whose inputs it drives
-* (node 1: Gs, G12; node 2: G21, G23; node 3: G32, GL), those cells'
-* outputs on their own node's capacitor with their CMFB closed. Inputs that
-* come from another node, or from the mixer, sit on vcm through 500 ohm.
-* The sense inputs (cmsp/cmsn) of all the node's cells are broken together
-* from the node by one common-mode injection source a side (R4): the sense
-* side is gates only, so T = -v(node)/v(sense) is the loop gain. Each node
-* has its own lwt_bias and lwt_dac7 at .param code.
-* Figures: pm_deg (the smallest of the three), pm1_deg, pm2_deg, pm3_deg,
-* ugf1_hz, ugf2_hz, ugf3_hz.
+* G12, G32; node 3: G23, GL), its MIM capacitor a side (and on node 3 the
+* 1 pF PGA load), and the cells whose inputs it drives (node 1: Gs, G12;
+* node 2: G21, G23; node 3: G32, GL), those cells' outputs on their own
+* node's capacitor with their CMFB closed. Inputs that come from another
+* node, or from the mixer, sit on vcm through 500 ohm. The sense inputs
+* (cmsp/cmsn) of all the node's cells are broken together from the node,
+* in common mode, by an injection pair a side (R4). Loop gain by
+* Middlebrook's double injection as Tian gives it, a voltage run and a
+* current run:
+*   Tv = -(v_s + 1)/v_s,  Ti = -i_x/(1 + i_x),  T = (Tv Ti - 1)/(Tv + Ti + 2)
+* with v_s the sense side of the break and i_x the current through the
+* voltage source. The sense side (four cells' gates and wiring on node 1)
+* is a few percent of the node's capacitance, so the voltage run alone
+* reads the margin high. Each node has its own lwt_bias and lwt_dac7 at
+* .param code.
 .param code=127
+.param mode=0
 .include cells/lwt_lpf3.spice
 .include cells/lwt_gm.spice
 .include cells/lwt_bias.spice
@@ -86,8 +91,10 @@ Rhp1 vcm1 h1p 500
 Rhn1 vcm1 h1n 500
 * node 1 and its broken sense inputs (common-mode injection, both sides)
 Xn1 n1p n1n vss node1c
-Vi1p n1p s1p dc 0 ac 1
-Vi1n n1n s1n dc 0 ac 1
+Vi1p n1p s1p dc 0 ac {1-mode}
+Vi1n n1n s1n dc 0 ac {1-mode}
+Ii1p vss s1p dc 0 ac {mode}
+Ii1n vss s1n dc 0 ac {mode}
 Xgin1 h1p h1n n1p n1n s1p s1n vcm1 t1_1 b1_1 vdd vss lwt_gm
 Xgin2 h1p h1n n1p n1n s1p s1n vcm1 t1_2 b1_2 vdd vss lwt_gm
 Xgs   n1n n1p n1p n1n s1p s1n vcm1 t1_3 b1_3 vdd vss lwt_gm
@@ -114,8 +121,10 @@ Rhp2 vcm2 h2p 500
 Rhn2 vcm2 h2n 500
 * node 2
 Xn2 n2p n2n vss node2c
-Vi2p n2p s2p dc 0 ac 1
-Vi2n n2n s2n dc 0 ac 1
+Vi2p n2p s2p dc 0 ac {1-mode}
+Vi2n n2n s2n dc 0 ac {1-mode}
+Ii2p vss s2p dc 0 ac {mode}
+Ii2n vss s2n dc 0 ac {mode}
 Xg12b h2p h2n n2p n2n s2p s2n vcm2 t2_1 b2_1 vdd vss lwt_gm
 Xg32b h2n h2p n2p n2n s2p s2n vcm2 t2_2 b2_2 vdd vss lwt_gm
 * driven: G21 (outputs on a node-1 capacitor), G23 (on a node-3 capacitor)
@@ -144,8 +153,10 @@ Rhp3 vcm3 h3p 500
 Rhn3 vcm3 h3n 500
 * node 3
 Xn3 n3p n3n vss node3c
-Vi3p n3p s3p dc 0 ac 1
-Vi3n n3n s3n dc 0 ac 1
+Vi3p n3p s3p dc 0 ac {1-mode}
+Vi3n n3n s3n dc 0 ac {1-mode}
+Ii3p vss s3p dc 0 ac {mode}
+Ii3n vss s3n dc 0 ac {mode}
 Xg23c h3p h3n n3p n3n s3p s3n vcm3 t3_1 b3_1 vdd vss lwt_gm
 Xglc  n3n n3p n3p n3n s3p s3n vcm3 t3_2 b3_2 vdd vss lwt_gm
 * driven: G32, its outputs on a node-2 capacitor
@@ -153,12 +164,24 @@ Xg32c n3n n3p d3p d3n d3p d3n vcm3 t3_3 b3_3 vdd vss lwt_gm
 Xd3 d3p d3n vss node2c
 
 .control
-save v(n1p) v(s1p) v(n2p) v(s2p) v(n3p) v(s3p)
+save v(s1p) v(s2p) v(s3p) i(vi1p) i(vi2p) i(vi3p)
 op
+* ac1: voltage injection, ac2: current injection
+alterparam mode=0
+reset
 ac dec 40 1e3 2e9
-let t1 = -v(n1p)/v(s1p)
-let t2 = -v(n2p)/v(s2p)
-let t3 = -v(n3p)/v(s3p)
+alterparam mode=1
+reset
+ac dec 40 1e3 2e9
+let tv1 = -(ac1.v(s1p)+1)/ac1.v(s1p)
+let tv2 = -(ac1.v(s2p)+1)/ac1.v(s2p)
+let tv3 = -(ac1.v(s3p)+1)/ac1.v(s3p)
+let ti1 = -i(vi1p)/(1+i(vi1p))
+let ti2 = -i(vi2p)/(1+i(vi2p))
+let ti3 = -i(vi3p)/(1+i(vi3p))
+let t1 = (tv1*ti1-1)/(tv1+ti1+2)
+let t2 = (tv2*ti2-1)/(tv2+ti2+2)
+let t3 = (tv3*ti3-1)/(tv3+ti3+2)
 let t1db = db(t1)
 let t2db = db(t2)
 let t3db = db(t3)

@@ -45,9 +45,9 @@ Cw3n outn vss 30f
 * tt, and nodes 1 and 2 are made up to Cu and 2 Cu. One subcircuit a node,
 * so that the cm_loop and core_loop benches load a cell with the same parts.
 .subckt lwt_node1 p n vss
-* 0.44 pF: Cu less four cell outputs and two inputs
-XCP p vss sky130_fd_pr__cap_mim_m3_1 W=14.7 L=14.7
-XCN n vss sky130_fd_pr__cap_mim_m3_1 W=14.7 L=14.7
+* 0.45 pF: Cu less four cell outputs and two inputs
+XCP p vss sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8
+XCN n vss sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8
 .ends lwt_node1
 
 .subckt lwt_node2 p n vss

@@ -13,7 +13,8 @@ status gives the figure of this release, whose filter is built from the
 complementary cell (doc/notes/c-in-filter.md); N1-N4 are findings of the
 release that built it, L1-L3 and N5-N8 of the release that drew it
 (doc/notes/lwt_gm-layout.md), and B1-B5 and R15-R19 of the review of the
-drawn cell, answered in this release. Since the drawn release, every filter row
+drawn cell, answered in this release, and N9 a later finding on the
+cm_loop bench. Since the drawn release, every filter row
 is judged on the extracted cell; the statuses of the older rows quote the
 schematic. The runs are named as follows:
 
@@ -102,15 +103,14 @@ Every figure is from the schematic.
        offset-sized sink gates (1-4 pF) put a pole below crossover
        (10-20 deg).
      - high
-     - A fixed sink pair at 0.4 I_t and a CMFB-driven pair for the rest.
-       CMFB pair tails at 32 uA (doc/notes/cm-loop.md); the CMFB-driven
-       sources at L = 3 since the offset work (doc/notes/offset-code0.md).
+     - A fixed pair outside the loop and a CMFB-driven pair for the rest
+       (doc/notes/cm-loop.md); in the complementary cell, fixed sources at
+       0.56 I_t and the driven pair at 2.77 times D2 (N9).
      - signoff run, cm_loop, row cm_loop_pm at both end codes. The bench
        builds each node from lwt_gm cells with its capacitor and driven
        inputs, breaks all its sense inputs together and prints the
        smallest margin.
-     - Met at the four locked corners, 50.7 deg worst (tt, code 0) and
-       50.8-54.3 deg at code 127 (signoff run). This is under the
+     - Met at the four locked corners (N9). This is under the
        revision's 60 deg at node 1.
    * - R5 core loop budgeted as bandwidth, not integrator phase
      - Code 127 at slow_cold with a pole at 4 fc gives 14 deg per
@@ -314,8 +314,9 @@ Every figure is from the schematic.
        fixed sinks take 3 I_t, so the node would stay at tens of
        millivolts.
      - high
-     - None needed, because the case did not show. The fixed share is
-       0.4 I_t all the same.
+     - None needed, because the case did not show. In the complementary
+       cell the fixed devices are sources, which pull a node at 0 V up,
+       and they carry 0.56 I_t (N9).
      - signoff run, startup, row startup (benches/startup.sp starts from
        every node at 0 V with uic). The runs of
        doc/notes/startup-deadlock.md.
@@ -531,6 +532,13 @@ Every figure is from the schematic.
        (doc/notes/supply-overdrive.md).
      - Met at cold: Gm at code 127 within 3.9 % over 1.62-1.98 V at ss,
        -20 C (632 / 656 / 636 uS, schematic cell; was +12.6 %).
+   * - N9 cm_loop's single injection read high
+     - Node 1, code 0, fast_hot: 44.8 deg by double injection.
+     - high
+     - Double injection; fixed sources 0.56 I_t, driven pair 2.77 times
+       D2 (doc/notes/cm-loop-code0.md).
+     - signoff run, cm_loop.
+     - Met, 51.5 deg worst.
    * - R15 node totals at 1 : 2 : 1, Q 1.0 +- 0.05, peaking
      - As B1.
      - high

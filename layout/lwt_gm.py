@@ -78,13 +78,13 @@ def rows():
     # that no diffusion lies 15 um from a tap
     outputs = ["outp", "vdd", "outn", "vdd", "outp"]
     driven = Row("pfet_lvt", [
-        Island(28.25, 3, outputs, ["d2"] * 4),
-        Island(28.25, 3, outputs, ["d2"] * 4),
+        Island(22, 3, outputs, ["d2"] * 4),
+        Island(22, 3, outputs, ["d2"] * 4),
         Island(15.9, 3, ["d2", "vdd", "d2"], ["d2"] * 2),
     ], up=["outp", "outn", "d2"], body="vdd")
 
     # fixed output sources
-    fixed = Row("pfet", [Island(26, 2, outputs, ["vbp"] * 4)], up=["outp", "outn", "vbp"], body="vdd")
+    fixed = Row("pfet", [Island(36, 2, outputs, ["vbp"] * 4)], up=["outp", "outn", "vbp"], body="vdd")
 
     # nfet bias lines
     nbias = Row("nfet", [

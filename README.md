@@ -59,7 +59,7 @@ are in git history (commit e6b194d).
                vss) on a current-source tail, R-C common-mode branch
    lwt_mult:   nfet translinear quad M1-M4 (one W/L), source device M17,
                2 I_t tail, cascodes, the cell's I_t lines, gate capacitors
-   lwt_cmfb:   fixed pfet source pair (0.4 I_t) and a CMFB-driven lvt pair;
+   lwt_cmfb:   fixed pfet source pair (0.56 I_t) and a CMFB-driven lvt pair;
                two nfet sense pairs (outp, outn against vcm), split-drain
                injection and a D2 mirror
    feed-forward MIM from each input to the opposite quad gate
@@ -193,7 +193,7 @@ from the vdd rail, and the code pins are driven from vdd or 0 V through
 | | | peak_ext_db, peak_sch_db | dB | highest abs(Gm) up to 200 MHz less its value at 100 kHz |
 | | | dpeak_db | dB | peak_ext_db less peak_sch_db (row gm_ac_peak, code 127) |
 | | | dgm_pct | % | abs(Gm) of the extracted copy against the schematic's at 100 kHz |
-| cm_loop | each ladder node with its cells, the CMFB sense inputs of the node's cells broken together by one injection source a side | pm_deg | deg | smallest of the three margins |
+| cm_loop | each ladder node with its cells, the CMFB sense inputs of the node's cells broken together in common mode, loop gain by double injection (a voltage run and a current run) | pm_deg | deg | smallest of the three margins |
 | | | pm1_deg, pm2_deg, pm3_deg | deg | margin at nodes 1, 2 and 3 |
 | | | ugf1_hz, ugf2_hz, ugf3_hz | Hz | unity-gain frequency at each node |
 | model | command bench (benches/model.py) on the extracted lwt_gm with schematic lwt_bias and lwt_dac7: one cell held as in gm_ac at nine codes (operating point, dc sweep of the differential input to +-0.3 V) and at codes 0, 15, 63 and 127 (ac of Gm, of the output and of the common mode), the fit (model/fit.py), OpenVAF, then the ladder with eight model cells and the ladder with eight extracted cells, each in ac at codes 0 and 127 | fc_err_pct | % | larger of the two codes' abs(fc of the model filter / fc of the transistor filter - 1) (row model_fc) |
