@@ -26,13 +26,13 @@ XB1N outn cmsn tb vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.
 XB2 d2 vcm tb vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21 ps=41
 
 * D2 and the driven source pair
-* 2.77 x D2: I_t and the injection less the fixed share
+* 2.72 x D2: I_t and the injection less the fixed share
 * At power-up, until the pfet line settles, the pair alone sources at most
-* 0.97 of the quad's current at tt (both tails through D2), so at code 0
+* 0.95 of the quad's current at tt (both tails through D2), so at code 0
 * the outputs wait for the fixed pair. L = 3 for area (264 um2): the lvt
 * pfet matches half as well as the regular one, and at L = 2 (150 um2,
 * 0.64 I_t) each device gave 1.56 mV of the cell's offset at code 0.
-XD2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=31.8 L=3 nf=2 ad=9.2 as=4.6 pd=65 ps=33
+XD2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32.3 L=3 nf=2 ad=9.4 as=4.7 pd=66 ps=34
 XSC1 outp d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=88 L=3 nf=4 ad=12.8 as=19.2 pd=96 ps=140
 XSC2 outn d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=88 L=3 nf=4 ad=12.8 as=19.2 pd=96 ps=140
 

@@ -105,7 +105,7 @@ Every figure is from the schematic.
      - high
      - A fixed pair outside the loop and a CMFB-driven pair for the rest
        (doc/notes/cm-loop.md); in the complementary cell, fixed sources at
-       0.56 I_t and the driven pair at 2.77 times D2 (N9).
+       0.56 I_t and the driven pair at 2.72 times D2 (N9).
      - signoff run, cm_loop, row cm_loop_pm at both end codes. The bench
        builds each node from lwt_gm cells with its capacitor and driven
        inputs, breaks all its sense inputs together and prints the
@@ -535,10 +535,10 @@ Every figure is from the schematic.
    * - N9 cm_loop's single injection read high
      - Node 1, code 0, fast_hot: 44.8 deg by double injection.
      - high
-     - Double injection; fixed sources 0.56 I_t, driven pair 2.77 times
+     - Double injection; fixed sources 0.56 I_t, driven pair 2.72 times
        D2 (doc/notes/cm-loop-code0.md).
      - signoff run, cm_loop.
-     - Met, 51.5 deg worst.
+     - Met, 51.9 deg worst.
    * - R15 node totals at 1 : 2 : 1, Q 1.0 +- 0.05, peaking
      - As B1.
      - high

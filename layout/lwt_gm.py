@@ -80,7 +80,7 @@ def rows():
     driven = Row("pfet_lvt", [
         Island(22, 3, outputs, ["d2"] * 4),
         Island(22, 3, outputs, ["d2"] * 4),
-        Island(15.9, 3, ["d2", "vdd", "d2"], ["d2"] * 2),
+        Island(16.15, 3, ["d2", "vdd", "d2"], ["d2"] * 2),
     ], up=["outp", "outn", "d2"], body="vdd")
 
     # fixed output sources

@@ -61,8 +61,16 @@ node's level less vcm at the operating point.
    after ac, im3, noise, offset, startup and function). The peaking row is
    a listed miss, so the change was left out.
 4. The same fixed pair with D2 as released (mirror ratio 2.77), which
-   keeps the sense pairs where the released cell has them. This is the
-   fix.
+   keeps the sense pairs where the released cell has them, was drawn. It
+   met the row (51.5 deg worst), IM3 read -38.4, -34.1, -35.7 and -46.8
+   dBc, but the peaking at slow_cold rose from 1.78 to 1.99 dB (4.31 dB
+   at tt, 3.44 dB at fast_hot; signoff run of that drawing).
+5. D2 1.015 times wider (W=32.3, mirror ratio 2.72) draws the outputs a
+   little lower. This is the fix. Edited into the drawing of attempt 4,
+   it gave peaking of 4.20, 1.81 and 3.38 dB and IM3 of -33.5 dBc at
+   slow_cold and -35.2 dBc at slow_hot. D2 1.03 times wider gave 4.09,
+   1.63 and 3.33 dB, but IM3 at slow_hot fell to -34.8 dBc, past its
+   limit.
 
 Attempts 2 and 3 show what IM3 at slow_cold depends on. A sense pair off
 its balance point turns the outputs' swing into a common-mode current at
@@ -81,25 +89,25 @@ and the peaking at full code follows it: with the released cell, the
 fixed pair 1.38 times wider alone (node 1 at 11 mV above vcm) gave
 6.1 dB at tt, and the driven pair and D2 narrower alone (29 mV below
 vcm) 2.8 dB, against 4.2 dB released (11 mV below; ac and cm_loop
-benches, tt, code 127, extracted cell edited). So a balanced pair trades the IM3 row against
-the peaking row; that trade is outside this fix and stays with those
-rows in signoff/pending.
+benches, tt, code 127, extracted cell edited). So a balanced pair
+trades the IM3 row against the peaking row. That trade is outside this
+fix and stays with those rows in signoff/pending.
 
 ## Fix
 
 The fixed source pair carries 0.56 I_t (W=72 L=2, 5.3 times the pfet
 line), so the driven pair needs less current. It is W=88 L=3 (264 um2;
 by the kit's matching slope its offset share is about as before, at the
-lower current), and D2 stays W=31.8, so the driven pair runs at 2.77
-times D2 with the sense pairs where the released cell had them. The lower
-mirror ratio and the smaller gates at D2 put its pole higher.
+lower current), and D2 is W=32.3, so the driven pair runs at 2.72 times
+D2 with the sense pairs close to where the released cell had them. The
+lower mirror ratio and the smaller gates at D2 put its pole higher.
 
 The plan's budget holds the fixed share at 0.4 I_t, from the second
 review's case 1, where fixed sinks at 0.75 I_t would hold a ladder node at
 0 V. In the complementary cell the fixed devices are sources, which pull
 a node at 0 V up, and the start-up bench starts every node from 0 V.
 
-At power-up the driven pair alone sources 0.97 of the quad's current
+At power-up the driven pair alone sources 0.95 of the quad's current
 (both tails through D2, operating-point currents at tt), so at code 0 the
 outputs wait for the fixed pair's pfet line. The ladder's node 1 MIM went
 from 14.7 to 14.8 um with the cell's new pins (`make pin-caps`, Q within
@@ -112,10 +120,10 @@ degrees:
 
 | corner | code 0 | code 127 |
 |---|---|---|
-| tt | 52.1 / 64.7 / 56.2 | 58.0 / 57.7 / 55.7 |
-| slow_cold | 53.0 / 66.6 / 57.5 | 56.3 / 55.6 / 52.2 |
-| slow_hot | 52.6 / 67.7 / 58.0 | 56.6 / 61.4 / 58.0 |
-| fast_hot | 51.5 / 64.4 / 56.4 | 63.5 / 64.4 / 61.7 |
+| tt | 52.5 / 65.2 / 56.7 | 58.2 / 58.0 / 56.0 |
+| slow_cold | 53.4 / 67.1 / 58.0 | 56.5 / 56.0 / 52.5 |
+| slow_hot | 53.0 / 68.2 / 58.5 | 56.9 / 61.9 / 58.4 |
+| fast_hot | 51.9 / 64.9 / 56.8 | 63.6 / 64.7 / 62.0 |
 
 The other rows of the filter are in the README's results table from the
 clean-clone CI run of this release.
