@@ -13,8 +13,8 @@ status gives the figure of this release, whose filter is built from the
 complementary cell (doc/notes/c-in-filter.md); N1-N4 are findings of the
 release that built it, L1-L3 and N5-N8 of the release that drew it
 (doc/notes/lwt_gm-layout.md), and B1-B5 and R15-R19 of the review of the
-drawn cell, answered in this release, and N9 a later finding on the
-cm_loop bench. Since the drawn release, every filter row
+drawn cell, answered in this release, and N9 and N10 later findings on
+the cm_loop bench and the datasheet. Since the drawn release, every filter row
 is judged on the extracted cell; the statuses of the older rows quote the
 schematic. The runs are named as follows:
 
@@ -78,8 +78,8 @@ Every figure is from the schematic.
        Once at slow_cold outside CI. The cell budget run's offset by
        source.
      - Met: 4.05 and 2.91 mV at codes 0 and 127 (signoff run). One
-       released cell reads 4.76 and 3.45 mV over 20 seeds, with the
-       CMFB-driven sources first at code 0 and the quad at code 127 (cell
+       released cell reads 2.99 and 2.51 mV over 20 seeds, with the quad
+       first at both codes and a CMFB-driven source next at code 0 (cell
        budget run).
    * - R3 noise budget counted one pair
      - Code 127 gives about 55-62 nV/rtHz at tt and 58-70 at slow_cold
@@ -96,7 +96,7 @@ Every figure is from the schematic.
        budget run's noise by source.
      - open: 59.8, 59.6, 77.8 and 67.1 nV/rtHz at tt, slow_cold, slow_hot
        and fast_hot (signoff run), met at tt and slow_cold. One released
-       cell reads 41.2-53.7, the quad 58-72 % of its power (cell budget
+       cell reads 41.0-54.3, the quad 56-60 % of its power (cell budget
        run).
    * - R4 four CMFB loops on node 1, large CMFB sinks
      - A one-cell bench reading 60 deg leaves 23 deg at node 1, and
@@ -130,8 +130,8 @@ Every figure is from the schematic.
        four corners.
      - open in part: core loop margins 46.7 deg or more (signoff run). Gm
        lags 17-19 deg at 20 MHz over the corners (core_loop,
-       phase_err_deg), and the cell lags 8.3, 2.4, -0.6 and 9.9 deg at each
-       corner's own cutoff (cell budget run). The function mask reads
+       phase_err_deg), and the cell lags 16.5, 11.3, 6.3 and 17.1 deg at
+       each corner's own cutoff (cell budget run). The function mask reads
        -0.27 dB at slow_hot, where the ladder is over-damped (signoff
        run).
    * - R6 model without Gm(jw)
@@ -143,8 +143,8 @@ Every figure is from the schematic.
        internal node with ddt, and the pin capacitances, from block runs
        at the bench's corner.
      - Model bench, row model_fc, code 127 at every corner.
-     - Not built. The model belongs to the model issue and signoff/pending
-       lists model_fc.
+     - Met: 1.28, 3.33, 2.10 and 1.36 % at tt, slow_cold, slow_hot and
+       fast_hot (model bench, extracted cell, signoff run).
    * - R7 offset bench time
      - 60 samples of a 400-700 MOS filter settling at code 0 in transient
        would take 45-110 minutes of CI.
@@ -157,7 +157,8 @@ Every figure is from the schematic.
        bench's ``op_converged``.
      - Closed. The spec check of the first cut's signoff run at three
        corners took 155 s on 8 cores, and this release's spec check at
-       four corners took 328 s.
+       four corners took 1,927 s (clean-clone CI); the whole CI is on
+       signoff/pending as ci_time.
    * - R8 function mask tone at 100 MHz
      - At fast_hot, with RC spread 1.5 times and a slow_cold design for 23
        MHz, fc near 40 MHz leaves under 4 dB of the 20 dB mask at 100 MHz.
@@ -224,7 +225,7 @@ Every figure is from the schematic.
        source and over 20 seeds (``make cell-budget``,
        sizing/cell_budget.py, doc/notes/cell-candidates.md).
      - Met with CI's seed: 4.05 and 2.91 mV (signoff run). One cell over
-       20 seeds reads 4.76 and 3.45 mV (cell budget run). No other seed
+       20 seeds reads 2.99 and 2.51 mV (cell budget run). No other seed
        has been run on the released filter.
    * - M4 pre-distorted node capacitors over-damp the middle codes
      - At code 64, tt, fc is 9.2 MHz where the cells' Gm alone (164 uS,
@@ -380,8 +381,8 @@ Every figure is from the schematic.
        be sized together for the phase spread over temperature as well as
        the MIM corner.
      - crossings run (doc/notes/crossings.md), extracted cell
-     - open: 23.0 / 22.0 dB at ss / ff, 1.62 V, -20 C, passives low, and
-       12.5 / 13.0 dB at 1.98 V (crossings run of this release, extracted
+     - open: 28.7 / 24.0 dB at ss / ff, 1.62 V, -20 C, passives low, and
+       8.7 / 9.2 dB at 1.98 V (crossings run of this release, extracted
        cell); on signoff/pending as crossings_peaking
    * - L1 drawn fingers narrower than the schematic's
      - The first drawing split the quad, the triode pair, the tails and
@@ -480,9 +481,9 @@ Every figure is from the schematic.
        doc/notes/butterworth-ladder.md).
      - make pin-caps (Q 0.988-1.027 from the capacitors and ideal cells at
        every corner and code); signoff run, ac; project row peaking.
-     - Fixed in the ladder: at code 0 17.7-18.4 dB at 2 fc and at most 0.07
+     - Fixed in the ladder: at code 0 18.1-18.8 dB at 2 fc and at most 0.11
        dB of peaking at every corner (signoff run of this release). It cost
-       IM3 at slow_cold (-33.0 dBc against -35, listed, five attempts).
+       IM3 at slow_cold (-33.5 dBc against -35, listed, nine attempts).
    * - B2 the cell's phase spreads over the corners
      - The released cell lagged 8.3 / 2.4 / -0.6 / 9.9 deg at the tt /
        slow_cold / slow_hot / fast_hot cutoffs.
@@ -492,9 +493,9 @@ Every figure is from the schematic.
        tried and not taken (doc/notes/butterworth-ladder.md).
      - gm_ac (extracted phase at 20 MHz); make cell-budget (lag at each
        corner's cutoff).
-     - Open: extracted Gm lags 9.0 / 5.6 / 4.6 / 9.0 deg at 20 MHz (signoff
+     - Open: extracted Gm lags 9.1 / 5.7 / 4.6 / 9.0 deg at 20 MHz (signoff
        run of this release); the cell budget's lag at each corner's own
-       cutoff spreads 6.2-17.0 deg against +-3. Peaking 4.15 dB at tt, 3.26
+       cutoff spreads 6.3-17.1 deg against +-3. Peaking 4.19 dB at tt, 3.38
        dB at fast_hot.
    * - B3 the amplifier's tail exceeds its fold
      - The whole tail 52.6 uA against a fold of 38.8 uA at code 127, tt
@@ -506,7 +507,7 @@ Every figure is from the schematic.
      - make cell-budget (fold over tail 1.18-1.21 at both end codes, four
        corners); rows startup_mc and overload.
      - Fixed in the cell: startup_mc met (30 of 30 samples settle in
-       1.68-1.84 us). The overload row still misses at tt (753 mV) with the
+       2.04-2.16 us). The overload row still misses at tt (807 mV) with the
        44 um gate MIM: see R18.
    * - B4 vcn is fixed while the code moves the mirror current
      - XP1's V_DS 0.187 V against V_DS(sat) 0.150 V at code 127, tt; Newton
@@ -539,6 +540,14 @@ Every figure is from the schematic.
        D2 (doc/notes/cm-loop-code0.md).
      - signoff run, cm_loop.
      - Met, 51.9 deg worst.
+   * - N10 datasheet figures a release old
+     - Characterisation table, stretch sentence and supply current quoted
+       the previous release.
+     - low
+     - Table replaced by a pointer to the README's; model defaults
+       labelled placeholders.
+     - README table, clean-clone CI.
+     - Fixed.
    * - R15 node totals at 1 : 2 : 1, Q 1.0 +- 0.05, peaking
      - As B1.
      - high
@@ -546,8 +555,8 @@ Every figure is from the schematic.
      - make pin-caps; project row peaking (at most 1 dB, both end codes,
        every corner).
      - Q met from the capacitors (0.988-1.027). Peaking met at code 0 and
-       at slow_hot; missed at tt (4.15), fast_hot (3.26), slow_cold (1.35).
-       Crossings not rerun.
+       at slow_hot; missed at tt (4.19), fast_hot (3.38), slow_cold (1.80).
+       Crossings: crossings_peaking on signoff/pending.
    * - R16 Gm at slow_hot against node 3's minimum
      - Node 3 cannot be smaller than the PGA and four pins (3.88 pF a side
        at tt).
@@ -555,7 +564,7 @@ Every figure is from the schematic.
      - Node 3 without a MIM; the cell keeps 584 uS at slow_hot
        (ladder_prototype, 20 MHz).
      - signoff run, fc_full.
-     - Met: fc at code 127 is 26.9 MHz at slow_hot, 32.2 dB at 2 fc
+     - Met: fc at code 127 is 25.9 MHz at slow_hot, 31.4 dB at 2 fc
        (signoff run of this release).
    * - R17 the cell's phase at each corner's cutoff within +-3 deg
      - As B2.
@@ -574,8 +583,8 @@ Every figure is from the schematic.
        already take).
      - signoff run, startup_mc, overload, overload_mc.
      - startup_mc met. overload met at slow_cold, slow_hot, fast_hot; at tt
-       the 0.25 V, 5 MHz burst leaves the filter latched (753 mV) until the
-       next burst, and 8 of 10 samples miss. The state is a 13 MHz limit
+       the 0.25 V, 5 MHz burst leaves the filter latched (807 mV) until the
+       next burst, and 7 of 10 samples miss. The state is a 13 MHz limit
        cycle: the core loops wind up and slew the quad gates
        (doc/notes/overload-latch.md). A 40 or 42 um gate MIM or a 26 um
        feed-forward MIM recovers the nominal filter at tt but leaves slow_hot
@@ -595,8 +604,8 @@ Every figure is from the schematic.
        stepping.
      - signoff run notes; scratch runs with gminsteps=0 srcsteps=0.
      - Open. Only the offset bench still needs ngspice's transient
-       fallback; the whole run took 32 minutes and 12,900 bench seconds
-       (offset 4,246, overload 3,371).
+       fallback; the whole CI took 38 minutes and 14,645 bench seconds
+       (offset 4,630, overload 3,276).
 
 Noticed while building
 ----------------------

@@ -8,6 +8,8 @@ module lwt_gm(inp, inn, outp, outn, cmsp, cmsn, vcm, itune, ibias, vdd, vss);
   electrical inp, inn, outp, outn, cmsp, cmsn, vcm, itune, ibias, vdd, vss;
   electrical x1, x2, x3, xc;
 
+  // placeholder defaults
+
   // tune pin: V = t0 + t1 L + t2 L^2, L = ln(I_t / 1 uA)
   parameter real t0 = 0.55;
   parameter real t1 = 0.04;

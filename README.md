@@ -27,11 +27,12 @@ other blocks are schematic. The filter is judged at the four locked
 corners (tt, slow_cold, slow_hot and fast_hot).
 
 Of the locked rows that have a bench, the filter with the drawn cell meets
-the cutoffs, the gain at twice the cutoff, offset, the function mask and
-the model's agreement at every corner, and misses noise (slow_cold,
+the cutoffs, the gain at twice the cutoff, offset, the function mask,
+start-up, the common-mode and core loop margins and the model's agreement
+at every corner, and misses noise (slow_cold,
 slow_hot, fast_hot) and, since the ladder moved to 1 : 2 : 1, IM3 at
-slow_cold (-33.5 dBc). Of the project rows, the response peaks 4.16 dB at
-tt and 3.23 dB at fast_hot at full code, and at tt a 0.25 V blocker burst
+slow_cold (-33.5 dBc). Of the project rows, the response peaks 4.19 dB at
+tt and 3.38 dB at fast_hot at full code, and at tt a 0.25 V blocker burst
 leaves the filter in a 13 MHz limit cycle of the core loops until the next
 burst (the overload row, doc/notes/overload-latch.md).
 
@@ -81,8 +82,8 @@ review table `doc/design_review.rst`, notes on design failures, plots).
 Each figure is from the filter built with the extracted lwt_gm in all
 eight places (lwt_bias, lwt_dac7 and the ladder's capacitors schematic),
 from `signoff run signoff/filter.toml` in the clean-clone CI of this
-release (commit 5dcf90d's tree); in parentheses is
-the previous release's extracted figure. core_loop runs on the cell's
+release (commit 6bb76b6's tree, 38 minutes on 8 cores); in parentheses
+is the previous release's extracted figure (commit 5dcf90d's tree). core_loop runs on the cell's
 schematic blocks, since it opens nets inside the cell. The corners are:
 - tt (1.8 V, 27 C);
 - slow_cold (ss, 1.62 V, -20 C, resistors and MIM high);
@@ -95,39 +96,48 @@ is not judged. The rows that are not met are listed with their reasons in
 
 | row | tt | slow_cold | slow_hot | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| fc at code 0, kHz | 283 (286) | 255 (256) | 188 (189) | 282 (285) | <= 650 | met |
-| fc at code 127, MHz | 36.4 (36.8) | 36.0 (36.1) | 26.7 (26.9) | 36.7 (37.3) | >= 20 | met |
-| gain at 2 fc below dc, code 0, dB | 18.6 (18.3) | 18.3 (18.0) | 18.0 (17.7) | 18.7 (18.4) | >= 15 | met |
-| gain at 2 fc below dc, code 127, dB | 40.3 (39.9) | 41.5 (40.5) | 32.7 (32.2) | 40.6 (40.5) | >= 15 | met |
-| peaking, code 0 / 127, dB (project row) | 0.09 / **4.16** | 0.06 / **1.78** | 0.03 / 0 | 0.10 / **3.23** | <= 1 | missed |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -38.3 (-38.0) | **-33.5** (**-33.0**) | -35.7 (-35.7) | -47.0 (-46.3) | <= -35 | missed (regression) |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.1 (59.5) | **60.3** (**60.6**) | **78.4** (**78.9**) | **65.0** (**65.7**) | <= 60 | missed |
-| offset sigma, 30 samples, code 0 / 127, mV | 4.11 / 3.45 (**5.51** / 3.88) | - | - | - | <= 5 | met |
-| supply current, code 127, mA | 5.92 (5.91) | - | - | - | <= 6 | met |
-| function mask margin, typical corner, dB | 0.49 (0.51) | - | - | - | >= 0 | met |
-| function mask margin, every corner, dB | 0.49 (0.51) | 0.77 (0.83) | 0.80 (0.73) | 0.50 (0.52) | >= 0 | met |
-| start-up settling, code 0 / 127, us | 7.2 / 2.1 (5.1 / 1.8) | 11.4 / 2.6 (9.1 / 2.4) | 6.2 / 2.6 (3.7 / 2.3) | 4.4 / 2.0 (2.6 / 1.6) | <= 20 | met |
-| start-up at code 127, 30 mismatch samples, tt, us (project row) | 2.04-2.18 (1.68-1.84) | - | - | - | <= 20 | met |
-| overload residue 2-3 us after a burst, code 127, mV (project row) | **790** (**753**) | 0.00005 | 0.0002 | 0.0004 | <= 1 | missed |
-| overload residue, 10 mismatch samples, tt, mV (project row) | **6 of 10 over**, worst 808 (8 of 10, 834) | - | - | - | <= 1 | missed |
-| common-mode loop margin, worst node and code, deg | 47.6 (51.4) | 48.2 (53.7) | 47.1 (52.3) | 46.6 (50.9) | >= 45 | met |
-| core loop margin, both loops, worst code, deg (schematic blocks) | 52.3 (52.5) | 50.2 (50.6) | 45.6 (45.8) | 53.9 (54.2) | >= 45 | met |
-| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 52.3 (52.5) | 50.2 (50.6) | 45.6 (45.8) | 55.1 (55.1) | >= 45 | met |
-| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | -0.74 | -0.33 | -0.88 | -0.64 | -5 to 5 | met |
-| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.35 | 0.75 | 0.74 | 0.36 | <= 2 | met |
+| fc at code 0, kHz | 283 (283) | 255 (255) | 188 (188) | 282 (282) | <= 650 | met |
+| fc at code 127, MHz | 36.4 (36.4) | 36.0 (36.0) | 25.9 (26.7) | 36.6 (36.7) | >= 20 | met |
+| gain at 2 fc below dc, code 0, dB | 18.7 (18.6) | 18.4 (18.3) | 18.1 (18.0) | 18.8 (18.7) | >= 15 | met |
+| gain at 2 fc below dc, code 127, dB | 40.3 (40.3) | 41.5 (41.5) | 31.4 (32.7) | 40.7 (40.6) | >= 15 | met |
+| peaking, code 0 / 127, dB (project row) | 0.10 / **4.19** (0.09 / **4.16**) | 0.07 / **1.80** (0.06 / **1.78**) | 0.04 / 0 (0.03 / 0) | 0.11 / **3.38** (0.10 / **3.23**) | <= 1 | missed |
+| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -37.9 (-38.3) | **-33.5** (**-33.5**) | -35.2 (-35.7) | -46.0 (-47.0) | <= -35 | missed (regression) |
+| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.0 (59.1) | **60.3** (**60.3**) | **78.3** (**78.4**) | **64.6** (**65.0**) | <= 60 | missed |
+| offset sigma, 30 samples, code 0 / 127, mV | 3.91 / 3.30 (4.11 / 3.45) | - | - | - | <= 5 | met |
+| supply current, code 127, mA | 5.92 (5.92) | - | - | - | <= 6 | met |
+| function mask margin, typical corner, dB | 0.49 (0.49) | - | - | - | >= 0 | met |
+| function mask margin, every corner, dB | 0.49 (0.49) | 0.77 (0.77) | 0.79 (0.80) | 0.49 (0.50) | >= 0 | met |
+| start-up settling, code 0 / 127, us | 9.5 / 2.1 (7.2 / 2.1) | 13.4 / 2.6 (11.4 / 2.6) | 5.6 / 2.6 (6.2 / 2.6) | 4.9 / 2.0 (4.4 / 2.0) | <= 20 | met |
+| start-up at code 127, 30 mismatch samples, tt, us (project row) | 2.04-2.16 (2.04-2.18) | - | - | - | <= 20 | met |
+| overload residue 2-3 us after a burst, code 127, mV (project row) | **807** (**790**) | 0.00007 | 0.0001 | 0.0003 | <= 1 | missed |
+| overload residue, 10 mismatch samples, tt, mV (project row) | **7 of 10 over**, worst 830 (6 of 10, 808) | - | - | - | <= 1 | missed |
+| common-mode loop margin, worst node and code, deg | 52.5 | 52.5 | 53.0 | 51.9 | >= 45 | met |
+| core loop margin, both loops, worst code, deg (schematic blocks) | 52.3 (52.3) | 50.2 (50.2) | 45.6 (45.6) | 53.9 (53.9) | >= 45 | met |
+| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 52.3 (52.3) | 50.2 (50.2) | 45.6 (45.6) | 55.1 (55.1) | >= 45 | met |
+| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | -0.74 (-0.74) | -0.33 (-0.33) | -0.88 (-0.88) | -0.64 (-0.64) | -5 to 5 | met |
+| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.35 (0.35) | 0.75 (0.75) | 0.74 (0.74) | 0.36 (0.36) | <= 2 | met |
 | DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
-| model's cutoff against the transistors, worst end code, % (model) | 1.33 | 3.35 | 1.88 | 1.48 | <= 5 | met |
+| model's cutoff against the transistors, worst end code, % (model) | 1.28 (1.33) | 3.33 (3.35) | 2.10 (1.88) | 1.36 (1.48) | <= 5 | met |
 
-The stretch rows are printed and do not fail a run: fc at code 127 is at
-least 25 MHz at every corner (26.7 MHz at slow_hot), and IM3 misses -45 dBc
-except at fast_hot.
+The common-mode loop row has no figure of the previous release in
+parentheses: its cm_loop bench then took the loop gain by a single
+injection, which read the margin high (review row N9); by the double
+injection of this release the previous release's cell reads 45.6, 46.4,
+45.4 and 44.8 deg at tt, slow_cold, slow_hot and fast_hot (node 1, code
+0; doc/notes/cm-loop-code0.md), a miss at fast_hot. The stretch rows are printed and do not fail a run: fc at code
+127 is at least 25 MHz at every corner (25.9 MHz at slow_hot), and IM3
+misses -45 dBc except at fast_hot.
 
 ![response at both end codes, four corners](doc/plots/ac_corners.png)
 
 Other figures from the same run:
-- The dc gain is -0.80 dB (code 0) and -0.45 dB (code 127) at tt.
-- The extracted cell's Gm, outputs held, lags 9.0, 5.6, 4.6 and 9.0 deg
+- The dc gain is -0.50 dB (code 0) and -0.31 dB (code 127) at tt.
+- The extracted cell's Gm, outputs held, lags 9.1, 5.7, 4.6 and 9.0 deg
   at 20 MHz at tt, slow_cold, slow_hot and fast_hot (gm_ac, code 127).
+- The common-mode loop's margins at nodes 1, 2 and 3 are 52.5 / 65.2 /
+  56.7 deg at code 0 and 58.2 / 58.0 / 56.0 deg at code 127 at tt. The
+  least at each corner is node 1's at code 0, except at slow_cold, where
+  it is node 3's at code 127.
 - The offset bench still takes its operating point from a 50 us
   transient, and signoff notes ngspice's transient fallback for it; every
   other bench found its operating point by gmin stepping.
@@ -228,7 +238,11 @@ quadratic in ln I_t, inverted) and gives:
 - output conductance and capacitance, input capacitance, and a
   common-mode path to vcm with one pole, standing for the CMFB.
 Every parameter comes from the model bench's block runs at the same
-corner, and the bench prints each fit's residual. The model carries the
+corner, and the bench prints each fit's residual. The parameter defaults
+in model/lwt_gm.va are placeholders, not a fit: with them the model
+misses the model row, and their Gm(jw) denominator has poles in the right
+half-plane. Take every parameter from the model bench at the corner that
+you simulate. The model carries the
 cell's small-signal response; its static cubic does not carry the cell's
 IM3 at 8-9 MHz, which comes from the core loop and the feed-forward
 capacitors (doc/notes/butterworth-ladder.md).

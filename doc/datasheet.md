@@ -43,7 +43,7 @@ locked corners, unless another run is named.
 | vcm | out | 1.343 V (tt), 1.115 V (slow_cold), 1.088 V (slow_hot), 1.574 V (fast_hot) | drives gates only, 45 kOhm source |
 | iref | in | an nfet V_GS | 10 uA into the pin, from a higher node |
 | tune0..tune6 | in | static code bits, vdd = 1, vss = 0, tune0 the LSB | gates only |
-| vdd, vss | supply | 1.62-1.98 V | 5.84 mA at tt, code 127 |
+| vdd, vss | supply | 1.62-1.98 V | 5.92 mA at tt, code 127 |
 
 vcm is 10 uA through 45 kOhm of res_high_po below vdd, so it follows
 both the supply and the resistor corner. At cold and high supply a clamp
@@ -62,10 +62,10 @@ corners. The mixer must bias its outputs from vcm.
 | vcm | in | vdd - 0.45 V | gates only |
 | itune | in | nfet diode, 0.60-0.69 V | (code + 1) x 0.1 uA into the pin |
 | ibias | in | nfet diode | the triode replica's copy: 6.5 uA (tt), 3.8 (slow_cold), 4.6 (slow_hot), 9.6 (fast_hot) |
-| vdd, vss | supply | 1.62-1.98 V | 675 uA at tt, code 127 (cell budget run) |
+| vdd, vss | supply | 1.62-1.98 V | 687 uA at tt, code 127 (cell budget run) |
 
 Gm is 6.8 uS at code 0 and 649 uS at code 127 (tt). It is 634, 509 and
-587 uS at code 127 at slow_cold, slow_hot and fast_hot (`python3
+586 uS at code 127 at slow_cold, slow_hot and fast_hot (`python3
 sizing/cell_budget.py sizing/candidates/released/candidate.toml`, one
 cell, schematic, ideal bias currents at the levels above).
 
@@ -112,58 +112,13 @@ ring.
 
 ## Characterisation at the four locked corners
 
-Each figure is from the filter built with the extracted lwt_gm in all
-eight places (lwt_bias, lwt_dac7 and the ladder's capacitors schematic),
-from `signoff run signoff/filter.toml` of this release; in parentheses is
-the previous release's extracted figure. core_loop runs on the cell's
-schematic blocks, since it opens nets inside the cell. The corners are:
-- tt (1.8 V, 27 C);
-- slow_cold (ss, 1.62 V, -20 C, resistors and MIM high);
-- slow_hot (ss, 1.62 V, 85 C, resistors and MIM high);
-- fast_hot (ff, 1.98 V, 85 C, resistors and MIM low).
-
-A figure in bold misses its limit, and "-" marks a corner at which the row
-is not judged. The rows that are not met are listed with their reasons in
-`signoff/pending`.
-
-| row | tt | slow_cold | slow_hot | fast_hot | limit | status |
-|---|---|---|---|---|---|---|
-| fc at code 0, kHz | 286 (316) | 256 (283) | 189 (210) | 285 (318) | <= 650 | met |
-| fc at code 127, MHz | 36.8 (36.7) | 36.1 (42.8) | 26.9 (**17.4**) | 37.3 (34.6) | >= 20 | met |
-| gain at 2 fc below dc, code 0, dB | 18.3 (25.5) | 18.0 (25.2) | 17.7 (24.9) | 18.4 (25.4) | >= 15 | met |
-| gain at 2 fc below dc, code 127, dB | 39.9 (37.6) | 40.5 (50.6) | 32.2 (**7.7**) | 40.5 (30.9) | >= 15 | met |
-| peaking, code 0 / 127, dB (project row) | 0.07 / **4.15** | 0.04 / **1.35** | 0.02 / 0 | 0.07 / **3.26** | <= 1 | missed |
-| IM3, 8 + 9 MHz, 200 mVpp each, code 127, dBc | -38.0 (-42.1) | **-33.0** (-35.6) | -35.7 (-39.2) | -46.3 (-50.4) | <= -35 | missed (regression) |
-| noise at 2 MHz, code 127 (.noise estimate), nV/rtHz | 59.5 (59.8) | **60.6** (59.7) | **78.9** (**78.0**) | **65.7** (**67.0**) | <= 60 | missed |
-| offset sigma, 30 samples, code 0 / 127, mV | **5.51** / 3.88 (**6.46** / 4.60) | - | - | - | <= 5 | missed |
-| supply current, code 127, mA | 5.91 (5.84) | - | - | - | <= 6 | met |
-| function mask margin, typical corner, dB | 0.51 (0.34) | - | - | - | >= 0 | met |
-| function mask margin, every corner, dB | 0.51 (0.34) | 0.83 (0.07) | 0.73 (**-0.42**) | 0.52 (0.53) | >= 0 | met |
-| start-up settling, code 0 / 127, us | 5.1 / 1.8 (11.2 / 2.3) | 9.1 / 2.4 (16.0 / 3.1) | 3.7 / 2.3 (9.9 / 2.9) | 2.6 / 1.6 (7.0 / 2.0) | <= 20 | met |
-| start-up at code 127, 30 mismatch samples, tt, us (project row) | 1.68-1.84 | - | - | - | <= 20 | met |
-| overload residue 2-3 us after a burst, code 127, mV (project row) | **753** | 0.0002 | 0.0002 | 0.00003 | <= 1 | missed |
-| overload residue, 10 mismatch samples, tt, mV (project row) | **8 of 10 over**, worst 834 | - | - | - | <= 1 | missed |
-| common-mode loop margin, worst node and code, deg | 51.4 (52.9) | 53.7 (53.7) | 52.3 (53.7) | 50.9 (55.9) | >= 45 | met |
-| core loop margin, both loops, worst code, deg (schematic blocks) | 52.5 (55.4) | 50.6 (46.4) | 45.8 (48.3) | 54.2 (58.2) | >= 45 | met |
-| core loop margin, common mode, worst code, deg (project row, schematic blocks) | 52.5 (57.8) | 50.6 (51.1) | 45.8 (53.5) | 55.1 (59.6) | >= 45 | met |
-| extracted Gm phase at 20 MHz less the schematic's, code 127, deg (project row) | -0.73 | -0.31 | -0.84 | -0.62 | -5 to 5 | met |
-| extracted Gm peaking less the schematic's, code 127, dB (project row) | 0.33 | 0.73 | 0.72 | 0.35 | <= 2 | met |
-| DAC step from code 63 to 64 less one LSB (project row), LSB | -1.7e-4 | -5.1e-5 | -9.8e-6 | 1.8e-4 | -0.5 to 0.5 | met |
-| model's cutoff against the transistors, % | not built | not built | not built | not built | <= 5 | not measured |
-
-The stretch rows are printed and do not fail a run: fc at code 127 is at
-least 25 MHz at every corner (26.9 MHz at slow_hot), and IM3 misses -45 dBc
-except at fast_hot.
+The README's section "Results at the four locked corners (extracted)"
+gives every row's figure at tt, slow_cold, slow_hot and fast_hot, from
+the clean-clone CI run of this release, with the extracted lwt_gm in all
+eight places. This datasheet does not repeat those figures, so that you
+find one set of them.
 
 ![response at both end codes, four corners](plots/ac_corners.png)
-
-Other figures from the same run:
-- The dc gain is -0.80 dB (code 0) and -0.45 dB (code 127) at tt.
-- The extracted cell's Gm, outputs held, lags 9.0, 5.6, 4.6 and 9.0 deg
-  at 20 MHz at tt, slow_cold, slow_hot and fast_hot (gm_ac, code 127).
-- The offset bench still takes its operating point from a 50 us
-  transient, and signoff notes ngspice's transient fallback for it; every
-  other bench found its operating point by gmin stepping.
 
 ## The drawn transconductor
 
@@ -171,10 +126,10 @@ Other figures from the same run:
 
 `layout/lwt_gm.py` draws lwt_gm with its three blocks (`make layout`,
 build/layout/lwt_gm.gds; `make layout-plot` made the picture). The cell is
-177.2 x 426.7 um (75,628 um2, signoff's figure for the drawing of this release). signoff's gm_cell configuration
+179.7 x 437.5 um (78,610 um2, signoff's figure for the drawing of this release). signoff's gm_cell configuration
 (`signoff run signoff/gm_cell.toml`) finds zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, matches the layout to the schematic
-in LVS, and extracted 3,357 fF of wiring capacitance from the previous drawing (Magic, capacitance
+in LVS, and extracted 3,614 fF of wiring capacitance from it (Magic, capacitance
 only). The quad is one row of four diffusions, pair 1 at the ends and
 pair 2 in the middle, A B B A in each; the triode pair is one lvt diffusion
 A B B A in an nwell tied to t; the amplifiers' input pairs, the fold and
@@ -185,13 +140,13 @@ labelled on met3 tracks right of the rows, with vdd and vss as 3 um rails;
 the four MIM capacitors stand right of the rails. doc/notes/lwt_gm-layout.md
 gives the floorplan and the failures met on the way.
 
-The extracted cell presents 1.17 pF a side at its inputs and 0.25 pF a
+The extracted cell presents 1.17 pF a side at its inputs and 0.28 pF a
 side at its outputs (differential drive, the other port held, 20 MHz,
 code 127, tt; `make pin-caps` of this release), devices and wiring
 together; most of the input is the feed-forward MIM in series with the
 gate MIM. The ladder's node MIMs are chosen with these pins counted, so
-that the node totals stand at Cu, 2 Cu and Cu (3.88, 7.76 and 3.88 pF a
-side at tt).
+that the node totals stand at Cu, 2 Cu and Cu (3.92, 7.86 and 3.93 pF a
+side at tt, code 127).
 
 The core_loop bench opens nets inside the cell, which the flat extraction
 does not have, so its rows (core_loop_pm, core_loop_pm_cm) are judged on
@@ -224,7 +179,7 @@ fixed, so the cell's phase at its own cutoff moves with the code.
 - Capacitors.
   - The MIM density is 2.03 fF/um2 (tt), and no node capacitor has a lead
     resistor.
-  - The ladder holds 10.7 pF of MIM, both sides (0.50 and 4.86 pF a side on
+  - The ladder holds 10.8 pF of MIM, both sides (0.45 and 4.93 pF a side on
     nodes 1 and 2, none on node 3).
   - Each cell holds 9 pF of MIM: its gate capacitors and feed-forward
     capacitors.

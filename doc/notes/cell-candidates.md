@@ -157,37 +157,36 @@ carried the resistor's corner, so Gm fell by a quarter at the slow corners.
 
 ## The released cell
 
-One cell of cells/ as released, from `make cell-budget` (`python3
-sizing/cell_budget.py sizing/candidates/released/candidate.toml`, schematic,
-ngspice, ideal bias currents at the levels that cells/lwt_bias gives in the
-dac bench of this release's signoff run):
+One cell of cells/ as released (the circuit of commit 6bb76b6), from
+`make cell-budget` (`python3 sizing/cell_budget.py
+sizing/candidates/released/candidate.toml`, schematic, ngspice, ideal bias
+currents at the levels that cells/lwt_bias gives in the dac bench of the
+signoff run):
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| noise at 2 MHz, nV/rtHz | 41.2 | 41.3 | 53.7 | 44.8 |
-| IM3, 2 x 0.1 V peak, dBc | -69.9 | -53.4 | -61.5 | -63.9 |
-| Gm at code 127, uS | 649 | 634 | 509 | 587 |
+| noise at 2 MHz, nV/rtHz | 41.0 | 41.9 | 54.3 | 43.9 |
+| IM3, 2 x 0.1 V peak, dBc | -70.0 | -53.5 | -61.6 | -64.3 |
+| Gm at code 0 / 127, uS | 6.77 / 649 | 6.93 / 634 | 5.21 / 509 | 6.08 / 586 |
 | full-code cutoff, scaled from 36.2 MHz at tt, MHz | 36.2 | 31.7 | 25.5 | 36.7 |
-| lag of Gm at that cutoff, deg | 8.1 | 2.3 | -0.6 | 9.8 |
-| core loop margin dm / cm, code 0, deg | 71.7 / 56.1 | 63.9 / 53.2 | 70.4 / 50.6 | 72.8 / 57.7 |
-| core loop margin dm / cm, code 127, deg | 61.1 / 64.6 | 53.6 / 59.7 | 55.6 / 63.8 | 63.1 / 64.9 |
+| lag of Gm at that cutoff, deg | 16.5 | 11.3 | 6.3 | 17.1 |
+| core loop margin dm / cm, code 0, deg | 72.6 / 50.5 | 74.9 / 48.6 | 74.2 / 42.8 | 68.1 / 53.8 |
+| core loop margin dm / cm, code 127, deg | 59.9 / 60.8 | 56.9 / 57.1 | 56.2 / 59.8 | 58.0 / 61.3 |
 | triode V_DS, code 127, V | 0.157 | 0.135 | 0.189 | 0.193 |
-| fold less tail, each core amplifier, code 0, uA | -5.1 | -4.8 | -4.0 | -4.1 |
-| fold over tail, each core amplifier, code 0 | 0.737 | 0.616 | 0.724 | 0.847 |
-| fold less tail, each core amplifier, code 127, uA | -13.8 | -13.5 | -12.2 | -12.8 |
-| fold over tail, each core amplifier, code 127 | 0.738 | 0.694 | 0.740 | 0.791 |
-| cell supply current, code 127, uA | 675 | 517 | 582 | 845 |
+| fold over tail, each core amplifier, code 0 | 1.190 | 1.208 | 1.194 | 1.181 |
+| fold over tail, each core amplifier, code 127 | 1.201 | 1.205 | 1.203 | 1.192 |
+| cell supply current, code 0 / 127, uA | 289 / 687 | 159 / 539 | 201 / 594 | 438 / 851 |
 
-Offset at tt: sigma 4.75 mV at code 0 and 3.45 at code 127 over 20 seeds
-(3.68 and 2.85 summed from the devices). The CMFB-driven sources lead at
-code 0 and the quad at code 127. These loop margins are the cell's on an
-ideal 4.8 pF load. The filter's core_loop bench, with the cell on node 1
-among its neighbours, reads less (46.7 deg at slow_cold, code 127).
+Offset at tt: sigma 2.99 mV at code 0 and 2.51 at code 127 over 20 seeds
+(3.07 and 2.55 summed from the devices). The quad's four devices lead at
+both codes (1.00 mV each), then the CMFB-driven source XSC1 at code 0
+(0.90 mV). These loop margins are the cell's on the budget's ideal 4.8 pF
+load; the filter's core_loop bench, with the cell on node 1 among its
+neighbours, reads 45.6 deg at slow_hot, code 0, where this load gives
+42.8.
 
-The scaled cutoff is not the filter's own. At slow_hot the schematic
-filter's signoff run read 20.8 MHz against the 25.5 MHz scaled here. The
-cell's phase is flat there, and the same gm_ac tables give a lag of
--1.0 deg at 20.8 MHz.
+The scaled cutoff is not the filter's own; the filter's cutoffs are in
+the README's results table.
 
 ### Fold margin of the core amplifiers
 

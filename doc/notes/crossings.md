@@ -8,57 +8,63 @@ schematic lwt_bias and lwt_dac7, plain ngspice on the kit's corner models:
 
     python3 benches/crossings.py --extracted build/signoff/gm_cell/netlists/lwt_gm.spice
 
-(run at commit 84f90ab, whose cell is that of this release). Every run
-gave its figures except cm_loop at code 0 at ss, 1.98 V, 85 C, passives
-high, which was stopped by the machine running out of memory while other
-simulations ran; it was run again alone (`--case ss,1.98,85,high --bench
-cm_loop`) and read 51.3 deg.
+The run was made with the circuit of commit 6bb76b6 (the tree differed
+from it in documents only), four instances of the script at once with
+one process, supply and temperature pair each (`--case`, `--jobs 2`).
+Every run gave its figures. cm_loop takes its loop gain by double
+injection.
 
 | process | vdd | temp | passives | fc, code 0 | fc, code 127 | 2 fc, code 127 | peak, code 127 | core loop, code 0 | core loop, code 127 | CM loop, worst | quad tail V_DS | noise |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | 1.62 | -20 | high | 256 kHz | 36.1 MHz | 40.5 dB | 1.3 dB | 50.6 deg | 51.6 deg | 53.7 deg | 0.13 V | **60.6** |
-| ss | 1.62 | -20 | low | 384 kHz | 40.8 MHz | 43.8 dB | **23.0 dB** | 47.5 deg | 55.5 deg | 52.3 deg | 0.16 V | 53.8 |
-| ss | 1.62 | 85 | high | 190 kHz | 26.9 MHz | 32.2 dB | 0 dB | 45.8 deg | 51.4 deg | 52.3 deg | 0.31 V | **78.9** |
-| ss | 1.62 | 85 | low | 268 kHz | 35.2 MHz | 41.2 dB | **7.1 dB** | **43.3 deg** | 51.9 deg | 50.3 deg | 0.37 V | **72.8** |
-| ss | 1.98 | -20 | high | 296 kHz | 36.1 MHz | 37.0 dB | **3.2 dB** | 55.3 deg | 55.0 deg | 52.2 deg | 0.22 V | 52.6 |
-| ss | 1.98 | -20 | low | 391 kHz | 44.3 MHz | 44.0 dB | **12.5 dB** | 53.3 deg | 56.0 deg | 51.2 deg | 0.24 V | 50.6 |
-| ss | 1.98 | 85 | high | 205 kHz | 24.2 MHz | 23.5 dB | 0.2 dB | 51.5 deg | 54.3 deg | 51.3 deg | 0.44 V | **71.5** |
-| ss | 1.98 | 85 | low | 270 kHz | 36.7 MHz | 40.4 dB | **2.9 dB** | 52.1 deg | 52.3 deg | 51.3 deg | 0.47 V | **69.3** |
-| ff | 1.62 | -20 | high | 283 kHz | 35.6 MHz | 39.0 dB | **3.2 dB** | 54.1 deg | 51.5 deg | 52.4 deg | 0.15 V | 55.5 |
-| ff | 1.62 | -20 | low | 408 kHz | 42.2 MHz | 44.6 dB | **22.0 dB** | 51.8 deg | 55.3 deg | 51.3 deg | 0.18 V | 50.6 |
-| ff | 1.62 | 85 | high | 201 kHz | 25.7 MHz | 28.9 dB | 0 dB | 50.3 deg | 54.2 deg | 51.3 deg | 0.34 V | **74.1** |
-| ff | 1.62 | 85 | low | 280 kHz | 35.7 MHz | 41.2 dB | **6.2 dB** | 47.6 deg | 54.2 deg | 49.5 deg | 0.40 V | **69.4** |
-| ff | 1.98 | -20 | high | 313 kHz | 37.1 MHz | 37.2 dB | **4.1 dB** | 57.0 deg | 53.0 deg | 51.3 deg | 0.26 V | 49.7 |
-| ff | 1.98 | -20 | low | 413 kHz | 46.1 MHz | 44.9 dB | **13.0 dB** | 55.9 deg | 56.4 deg | 50.5 deg | 0.28 V | 47.9 |
-| ff | 1.98 | 85 | high | 215 kHz | 25.2 MHz | 24.4 dB | 0.4 dB | 54.9 deg | 56.0 deg | 50.5 deg | 0.49 V | **67.7** |
-| ff | 1.98 | 85 | low | 285 kHz | 37.3 MHz | 40.5 dB | **3.3 dB** | 55.1 deg | 54.2 deg | 50.9 deg | 0.52 V | **65.7** |
+| ss | 1.62 | -20 | high | 255 kHz | 36.0 MHz | 41.5 dB | **1.8 dB** | 50.2 deg | 50.7 deg | 52.5 deg | 0.13 V | **60.3** |
+| ss | 1.62 | -20 | low | 370 kHz | 40.3 MHz | 44.9 dB | **28.7 dB** | 47.1 deg | 52.9 deg | 52.4 deg | 0.15 V | 54.2 |
+| ss | 1.62 | 85 | high | 188 kHz | 25.9 MHz | 31.4 dB | 0.0 dB | 45.6 deg | 50.5 deg | 53.0 deg | 0.31 V | **78.3** |
+| ss | 1.62 | 85 | low | 264 kHz | 34.8 MHz | 41.9 dB | **7.4 dB** | **43.2 deg** | 51.0 deg | 52.2 deg | 0.37 V | **71.8** |
+| ss | 1.98 | -20 | high | 261 kHz | 33.8 MHz | 34.9 dB | 0.5 dB | 54.6 deg | 49.0 deg | 49.6 deg | 0.17 V | 57.5 |
+| ss | 1.98 | -20 | low | 340 kHz | 43.4 MHz | 45.3 dB | **8.7 dB** | 52.1 deg | 50.2 deg | 46.8 deg | 0.16 V | 55.2 |
+| ss | 1.98 | 85 | high | 203 kHz | 23.8 MHz | 23.3 dB | 0.2 dB | 51.4 deg | 53.9 deg | 52.2 deg | 0.44 V | **71.0** |
+| ss | 1.98 | 85 | low | 268 kHz | 36.0 MHz | 40.7 dB | **2.9 dB** | 52.0 deg | 51.8 deg | 52.2 deg | 0.47 V | **68.3** |
+| ff | 1.62 | -20 | high | 281 kHz | 35.5 MHz | 39.9 dB | **3.4 dB** | 53.9 deg | 50.8 deg | 50.6 deg | 0.15 V | 55.2 |
+| ff | 1.62 | -20 | low | 395 kHz | 41.6 MHz | 45.6 dB | **24.0 dB** | 51.5 deg | 53.9 deg | 51.2 deg | 0.17 V | 50.7 |
+| ff | 1.62 | 85 | high | 199 kHz | 25.0 MHz | 28.5 dB | 0.0 dB | 50.2 deg | 53.5 deg | 52.4 deg | 0.34 V | **73.5** |
+| ff | 1.62 | 85 | low | 276 kHz | 35.2 MHz | 41.8 dB | **6.4 dB** | 47.5 deg | 53.3 deg | 51.7 deg | 0.40 V | **68.2** |
+| ff | 1.98 | -20 | high | 279 kHz | 34.4 MHz | 34.6 dB | **1.8 dB** | 55.9 deg | 47.9 deg | 46.4 deg | 0.19 V | 53.6 |
+| ff | 1.98 | -20 | low | 361 kHz | 44.0 MHz | 45.1 dB | **9.2 dB** | 54.4 deg | 49.3 deg | **44.3 deg** | 0.18 V | 51.8 |
+| ff | 1.98 | 85 | high | 213 kHz | 24.7 MHz | 24.1 dB | 0.5 dB | 54.8 deg | 55.7 deg | 51.8 deg | 0.49 V | **67.2** |
+| ff | 1.98 | 85 | low | 282 kHz | 36.6 MHz | 40.7 dB | **3.4 dB** | 55.1 deg | 53.9 deg | 51.9 deg | 0.52 V | **64.6** |
 
 Noise is in nV/rtHz at 2 MHz, full code. Bold marks a locked limit missed
-(noise at most 60, core loop margin at least 45 deg) and a peak over the
+(noise at most 60, loop margins at least 45 deg) and a peak over the
 project's 1 dB. The core loop column is the smaller of the differential
-and common-mode margins. Every fc at code 0 is under 650 kHz, every fc at
-code 127 over 20 MHz, every gain at twice the cutoff over 15 dB, and every
-common-mode loop margin over 45 deg.
+and common-mode margins, and the CM loop column the smaller of both end
+codes. Every fc at code 0 is under 650 kHz, every fc at code 127 over
+20 MHz, and every gain at twice the cutoff over 15 dB.
 
 What the crossings show beyond the locked corners:
 
-1. Cold with passives low: the full-code response peaks 12-23 dB, with
-   fc at 41-46 MHz, at ss and ff and both supplies. The low MIM shrinks every node
-   capacitor, and the cold cell lags least at its cutoff, so the ladder is
-   under-damped there (review row N4). At 23 dB the filter is close to
+1. Cold with passives low: the full-code response peaks 24-29 dB at
+   1.62 V and 9 dB at 1.98 V, with fc at 40-44 MHz, at ss and ff. The low
+   MIM shrinks every node capacitor, and the cold cell lags least at its
+   cutoff, so the ladder is under-damped there (review row N4). The
+   release before the common-mode fix reads 28.6, 23.7 and 8.8 dB at ss,
+   1.62 V, ff, 1.62 V and ff, 1.98 V (same script, its extracted cell), so
+   the fix did not make these. At 24-29 dB the filter is close to
    oscillating; the function and im3 benches were not run at these
    crossings.
-2. The core loop's margin at code 0 falls to 43.3 deg at ss, 1.62 V,
-   85 C with passives low (45.8 deg with passives high), against the
-   locked 45 deg. The locked slow_hot corner (passives high) reads
-   45.8 deg in this run.
-3. Hot: noise reads 66-79 nV/rtHz at every hot crossing, and 60.6 at ss,
+2. The core loop's margin at code 0 falls to 43.2 deg at ss, 1.62 V,
+   85 C with passives low (45.6 deg with passives high, the locked
+   slow_hot corner).
+3. The common-mode loop's margin at code 127 falls to 44.3 deg at ff,
+   1.98 V, -20 C with passives low, at node 3. The release before the
+   fix reads 39.3 deg there with the same bench (46.4 deg at ff, 1.98 V,
+   -20 C with passives high in this run).
+4. Hot: noise reads 65-78 nV/rtHz at every hot crossing, and 60.3 at ss,
    1.62 V, -20 C with passives high (the locked slow_cold corner); this is
    the noise row of signoff/pending.
-4. The quad's tail V_DS is under the 0.2 V of review row R9 at the four
-   cold crossings with 1.62 V, as at slow_cold.
+5. The quad's tail V_DS is under the 0.2 V of review row R9 at the eight
+   cold crossings, as at slow_cold.
 
-The first two are on signoff/pending as project rows, and the third
+The first three are on signoff/pending as project rows, and the fourth
 under the noise row.
 
 ## Earlier runs
