@@ -157,8 +157,8 @@ Every figure is from the schematic.
        bench's ``op_converged``.
      - Closed. The spec check of the first cut's signoff run at three
        corners took 155 s on 8 cores, and this release's spec check at
-       four corners took 1,927 s (clean-clone CI); the whole CI is on
-       signoff/pending as ci_time.
+       four corners took 1,927 s (clean-clone CI of commit 6bb76b6's
+       tree); the whole CI is on signoff/pending as ci_time.
    * - R8 function mask tone at 100 MHz
      - At fast_hot, with RC spread 1.5 times and a slow_cold design for 23
        MHz, fc near 40 MHz leaves under 4 dB of the 20 dB mask at 100 MHz.
@@ -604,8 +604,8 @@ Every figure is from the schematic.
        stepping.
      - signoff run notes; scratch runs with gminsteps=0 srcsteps=0.
      - Open. Only the offset bench still needs ngspice's transient
-       fallback; the whole CI took 38 minutes and 14,645 bench seconds
-       (offset 4,630, overload 3,276).
+       fallback; the clean-clone CI of commit 6bb76b6's tree took 38
+       minutes and 14,645 bench seconds (offset 4,630, overload 3,276).
 
 Noticed while building
 ----------------------
