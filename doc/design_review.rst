@@ -35,8 +35,6 @@ schematic. The runs are named as follows:
   crossings of ss or ff, 1.62 or 1.98 V, -20 or 85 C and passives high or
   low, outside CI.
 
-Every figure is from the schematic.
-
 .. list-table::
    :header-rows: 1
    :widths: 12 24 7 22 20 15
